@@ -1,0 +1,51 @@
+# ============================================================================
+# Makefile    Build and check the LLA timing channel
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+
+LEAVES   := wake bias tia follower disc
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists test typical clean
+
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := hit jitter power standby wake offset loop startup mode linearity
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from the xschem schematics
+# ----------------------------------------------------------------------------
+
+# xschem keeps its state under $HOME/.xschem, which CI starts without.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist -N $*.spice $<
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+# Unit tests, then every sign-off configuration whole. Open items are printed first.
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# Every bench of the channel at the typical corner, with its figures
+typical: netlists
+	signoff sim signoff/channel.toml $(BENCHES) --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+hit: one 11 fC pulse after a microsecond with EN high
+* ============================================================================
+* hit.sp    One 11 fC pulse after a quiet microsecond
+* ============================================================================
+.include fixture.spice
+
+.param speed=1 vth_level=0.3 t_pulse=1.1u
+
+vdda   vdda        0 {vdd}
+vddb   vddb        0 {vdd}
+ven    en_drive    0 {vdd}
+vspeed speed_drive 0 {speed*vdd}
+vdac   vth_dac     0 {vth_level}
+isensor sensor_in 0 PULSE(0 15u {t_pulse} 455p 1010p 1f 1)
+vsense  in        sensor_in 0
+
+xdut vdda 0 in en speed vth hit channel
+
+.control
+save v(hit) v(vth) v(xdut.xopen.fout) i(vsense)
+
+* Threshold 20 mV above the baseline
+op
+let baseline = v(xdut.xopen.fout)
+let vth_set = baseline + 0.02
+print baseline vth_set
+alterparam vth_level = $&vth_set
+reset
+
+tran 1n 1.15u
+let hit_out = v(hit)
+let fout = v(xdut.xopen.fout)
+let sensor = i(vsense)
+set wr_singlescale
+set wr_vecnames
+wrdata hit.txt hit_out fout sensor
+.endc
+.end

@@ -1,0 +1,50 @@
+startup: supply ramp with EN high, then EN dips of 50 ns, 200 ns and 2 us
+* ============================================================================
+* startup.sp    Slow supply ramp, then three EN dips
+* ============================================================================
+.include fixture.spice
+
+.param speed=1 vth_level=0.3 supply_start={vdd}
+
+* Supplies ramp over 100 us; EN follows them, then dips
+vdda   vdda        0 PWL(0 {supply_start} 100u {vdd})
+vddb   vddb        0 PWL(0 {supply_start} 100u {vdd})
+vspeed speed_drive 0 PWL(0 {speed*supply_start} 100u {speed*vdd})
+ven    en_drive    0 PWL(0 {supply_start} 100u {vdd}
++                        101.2u {vdd} 101.2001u 0 101.25u  0 101.2501u {vdd}
++                        102.5u {vdd} 102.5001u 0 102.7u   0 102.7001u {vdd}
++                        104.0u {vdd} 104.0001u 0 106.0u   0 106.0001u {vdd})
+vdac   vth_dac     0 {vth_level}
+
+* One 11 fC pulse a microsecond after each start
+isensor sensor_in 0 PWL(0 0
++                101.0u  0 101.000455u  15u 101.001465u  0
++                102.25u 0 102.250455u  15u 102.251465u  0
++                103.7u  0 103.700455u  15u 103.701465u  0
++                107.0u  0 107.000455u  15u 107.001465u  0)
+vsense  in        sensor_in 0
+
+xdut vdda 0 in en speed vth hit channel
+
+.control
+save v(hit) v(en) v(xdut.xopen.fout) i(vdda) i(vsense)
+
+* Threshold 20 mV above the baseline, from the full supply
+op
+let baseline = v(xdut.xopen.fout)
+let vth_set = baseline + 0.02
+print baseline vth_set
+alterparam vth_level = $&vth_set
+alterparam supply_start = 0
+reset
+
+tran 10n 107.1u
+let hit_out = v(hit)
+let en_in = v(en)
+let supply_current = i(vdda)
+let sensor = i(vsense)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt hit_out en_in supply_current sensor
+.endc
+.end

@@ -1,0 +1,130 @@
+.. ==========================================================================
+.. design_review.rst    Review findings of the channel plan and their cover
+.. ==========================================================================
+
+=====================
+Design review results
+=====================
+
+1. Findings
+===========
+
+The plan of the channel was reviewed before design by working concrete cases
+through it at the worst corner. Each finding below was fixed in the plan or in
+the circuit, and each has the test or sign-off run that covers it. No limit of
+the specification was eased for any of them.
+
+The table lists the failing case, its severity, the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Nothing across Rf. res_high_po puts its capacitance to the body and the
+       cascode hides Cgd, so the loop is damped only by the amplifier's own
+       poles, near 20 degrees of margin in fast mode and worse at ff and
+       -20 C. Noise at FOUT rises with the peaking.
+     - high
+     - Cf, a MIM capacitor across Rf, sized in slow mode, where gm is lowest.
+     - stability row (every corner, both modes, -20 C and 85 C), jitter rows
+   * - 2
+     - The wake rule asked for HIT low in the microsecond before each pulse of
+       a 25 ns train, so no slot could be correct. A search for the first slot
+       after which all are correct would print the end of an all-false train.
+     - high
+     - Each slot is judged on its own, the train runs to 1.5 us, and wake_ns
+       exists only when the last ten slots are correct.
+     - wake_up row, and the wake-rule tests of ``tests/test_rules.py`` (known
+       wake time, all-false train, late slot)
+   * - 3
+     - With the reference started by the SETTLE one-shot, a slow supply ramp
+       with EN high never fires SETTLE and the beta multiplier can stay off.
+       An 80 ns EN dip leaves the one-shot capacitor charged.
+     - high
+     - A level-sensitive start-up armed while SLEEP is low, which injects only
+       while the core is off. SETTLE only blanks HIT. The one-shot capacitor is
+       discharged while EN is low.
+     - start_up row (100 us ramp, then EN dips of 50 ns, 200 ns and 2 us, at
+       every corner)
+   * - 4
+     - The startup ratio is about 1.00 for a reference that is dead after the
+       ramp and after the EN cycle alike.
+     - medium
+     - The startup bench gives an 11 fC pulse after each start and prints the
+       ratio only when every pulse gives a correct hit, with both currents.
+     - start_up row, ``test_startup_post_withholds_the_ratio_after_a_missed_hit``;
+       the planted fault that removes the start-up device is not built yet
+       and stands in signoff/pending
+   * - 5
+     - The loop bench lacked the 120 fF pad and the discriminator load, so it
+       read 46 to 54 degrees where the channel has 41 to 44.
+     - medium
+     - The loop bench opens the loop of the whole channel between FB and IN,
+       with the pad on IN and the discriminator on the follower.
+     - stability row
+   * - 6
+     - A filtered VBP_TIA line whose current scales with SPEED slews about
+       8 times slower in slow mode at ss_cold, so wake-up takes 0.7 to 2 us.
+     - medium
+     - No bias-line decoupling. VBP_TIA carries the same current in both
+       modes and SPEED switches TIA load fingers.
+     - wake_up row in slow mode at ss_cold
+   * - 7
+     - A SPEED edge with EN high moves FOUT at once, which gives one long
+       false HIT or missed hits, and nothing blanked HIT.
+     - low
+     - SETTLE also fires on each SPEED edge.
+     - mode_change and mode_hits rows
+   * - 8
+     - The power budget claimed a third of each limit left for the corners,
+       but a constant-gm reference at ff, 85 C and low resistance runs up to
+       1.8 times its typical current.
+     - low
+     - The claim is removed, and the datasheet gives power at every corner.
+     - power bench at every corner (``make power-corners``)
+
+2. Cases from the second review
+===============================
+
+Two more cases were worked through the plan after the first review. Both held
+and both are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - A false HIT at every wake-up passes every row. ARM opens at about
+       105 ns, an unsettled baseline pulses HIT from 112 to 116 ns, and the
+       slot at 125 ns looks at HIT only from 120 ns, so the train forgives it.
+       The hit and startup benches did not look from EN either.
+     - high
+     - The wake bench adds a quiet run with EN rising and no pulse until
+       wake_ns. HIT must stay low from EN until that pulse and then give one
+       correct hit, or there is no wake_ns. The startup pulses come 1 us after
+       each start, and the hit rule holds HIT low for that whole microsecond.
+     - wake_up row (``lla.wake``), start_up row,
+       ``test_a_false_hit_at_arm_release_is_forgiven_by_the_train_but_not_by_the_quiet_run``
+   * - 10
+     - No order or deadline is given for changing VTH with SPEED. With EN
+       high, a slow-to-fast change raises the FOUT baseline by more than the
+       20 mV margin, so HIT goes high once SETTLE ends if VTH is written late
+       over slow control.
+     - medium
+     - The datasheet gives the sequence (EN low, change SPEED and VTH, let VTH
+       settle, EN high). A change with EN high is supported only when VTH for
+       the new mode is written within 20 ns of the SPEED edge, so that it has
+       settled before the shortest SETTLE ends.
+     - mode bench, which writes VTH at that deadline (mode_change and
+       mode_hits rows)

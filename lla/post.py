@@ -1,0 +1,148 @@
+# ============================================================================
+# post.py    Figures of the channel benches from their wrdata tables
+# ============================================================================
+"""Run after a bench deck in its run folder: python3 -m lla.post BENCH [--dir D] [--vdd V]."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, rules
+from .waveform import MeasureError, column, pulse_charges, pulse_starts, read_table, supply, value_at, window
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def level_of(vdd):
+    return vdd / 2
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def hit(folder, vdd):
+    table = read_table(folder / "hit.txt")
+    time, out, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
+    starts = pulse_starts(time, column(table, "sensor"))
+    if len(starts) != 1:
+        raise MeasureError(f"the hit bench holds {len(starts)} pulses, not one")
+    start = starts[0]
+    correct, arrival = rules.hit_correct(time, out, start, level_of(vdd))
+    baseline = value_at(time, fout, start)
+    _, pulse = window(time, fout, start, start + rules.RELEASE)
+    show("correct", int(correct))
+    show("peak_mv", (pulse.max() - baseline) * 1e3)
+    if arrival is not None:
+        show("arrival_ns", arrival * 1e9)
+
+
+def jitter(folder, vdd):
+    noise = read_table(folder / "noise.txt")
+    rms = rules.integrated_noise(column(noise, "frequency").real, np.abs(column(noise, "fout_density")))
+    table = read_table(folder / "slope.txt")
+    time = column(table, "time")
+    starts = pulse_starts(time, column(table, "sensor"))
+    if len(starts) != 1:
+        raise MeasureError(f"the jitter bench holds {len(starts)} pulses, not one")
+    threshold = value_at(time, column(table, "vth_in"), starts[0])
+    slope, edge = rules.slope_at(time, column(table, "fout"), threshold, starts[0])
+    show("noise_uv", rms * 1e6)
+    show("slope_mv_per_ps", slope * 1e3 * 1e-12)
+    show("crossing_ns", (edge - starts[0]) * 1e9)
+    show("jitter_ps", rules.jitter(rms, slope) * 1e12)
+
+
+def loop_bench(folder, vdd):
+    voltage = read_table(folder / "loop_voltage.txt")
+    current = read_table(folder / "loop_current.txt")
+    frequency = column(voltage, "frequency").real
+    if len(frequency) != len(column(current, "frequency")) or np.any(np.abs(column(current, "frequency").real - frequency) > 1e-6 * frequency):
+        raise MeasureError("the two injection runs have different frequencies")
+    gain = loop.loop_gain(column(voltage, "v_in"), column(voltage, "v_fb"), column(current, "i_probe"))
+    margin, unity = loop.phase_margin(frequency, gain)
+    show("dc_gain_db", 20 * np.log10(abs(gain[0])))
+    show("unity_ghz", unity * 1e-9)
+    show("phase_margin_deg", margin)
+
+
+def startup(folder, vdd):
+    table = read_table(folder / "startup.txt")
+    time, out, current = column(table, "time"), column(table, "hit_out"), -column(table, "supply_current")
+    enable = column(table, "en_in")
+    starts = pulse_starts(time, column(table, "sensor"))
+    if len(starts) != 4:
+        raise MeasureError(f"the startup bench holds {len(starts)} pulses, not four")
+    verdicts = [rules.hit_correct(time, out, start, level_of(vdd))[0] for start in starts]
+    # Each current is taken over the half microsecond before its pulse.
+    currents = [rules.mean_current(time, current, start - 0.5e-6, start - 0.05e-6) for start in starts]
+    if enable.max() < 0.9 * vdd:
+        raise MeasureError("EN never reaches the supply in the startup bench")
+    show("hits_correct", sum(verdicts))
+    for name, amps in zip(("idd_ramp_ua", "idd_dip50_ua", "idd_dip200_ua", "idd_dip2u_ua"), currents):
+        show(name, amps * 1e6)
+    ratio = rules.startup_ratio(currents[0], currents[3], all(verdicts))
+    if ratio is not None:
+        show("ratio", ratio)
+
+
+def offset(folder, vdd):
+    table = read_table(folder / "offset.txt")
+    flip = rules.flip_point(column(table, "vth_in"), column(table, "hit_out"), level_of(vdd))
+    baseline = float(np.median(column(table, "fout")))
+    show("flip_v", flip)
+    show("offset_mv", (flip - baseline) * 1e3)
+
+
+def linearity(folder, vdd):
+    table = read_table(folder / "linearity.txt")
+    time, fout, sensor = column(table, "time"), column(table, "fout"), column(table, "sensor")
+    starts = pulse_starts(time, sensor)
+    charges = pulse_charges(time, sensor, starts)
+    peaks = []
+    for start in starts:
+        _, pulse = window(time, fout, start, start + rules.RELEASE)
+        peaks.append(pulse.max() - value_at(time, fout, start))
+    for charge, peak in zip(charges, peaks):
+        show(f"peak_{round(charge * 1e15)}fc_mv", peak * 1e3)
+    show("nonlinearity_pct", rules.nonlinearity(charges, peaks))
+
+
+def mode(folder, vdd):
+    table = read_table(folder / "mode.txt")
+    time = column(table, "time")
+    starts = pulse_starts(time, column(table, "sensor"))
+    if len(starts) < 2:
+        raise MeasureError(f"the mode bench holds {len(starts)} pulses, not two or more")
+    false_hits, missed = rules.false_and_missed(time, column(table, "hit_out"), starts, level_of(vdd))
+    show("false_hits", false_hits)
+    show("missed_hits", missed)
+
+
+BENCHES = {"hit": hit, "jitter": jitter, "loop": loop_bench, "startup": startup,
+           "offset": offset, "linearity": linearity, "mode": mode}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lla.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.dir:
+            raise MeasureError("no run folder: give --dir or SIGNOFF_DIR")
+        BENCHES[arguments.bench](Path(arguments.dir), supply(arguments.vdd))
+    except MeasureError as error:
+        print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,170 @@
+# ============================================================================
+# rules.py    Judging rules and figures of the channel benches
+# ============================================================================
+
+import math
+
+import numpy as np
+
+from .waveform import MeasureError, average, crossings, value_at, window
+
+QUIET_BEFORE = 1e-6       # hit bench: HIT low for this long before the pulse
+HIT_WINDOW   = 10e-9      # one rising edge within this of the pulse start
+RELEASE      = 20e-9      # HIT low again this long after the pulse start
+SLOT_LOW     = 20e-9      # wake slot: low from this long after the previous pulse
+
+
+# ----------------------------------------------------------------------------
+# One pulse
+# ----------------------------------------------------------------------------
+
+def rises_between(time, hit, level, start, stop):
+    return [edge for edge in crossings(time, hit, level, "rise") if start <= edge <= stop]
+
+
+def hit_correct(time, hit, start, level, quiet_from=None):
+    """Whether HIT answers the pulse at start correctly, and its arrival time after start.
+
+    HIT must be low from quiet_from (default: a microsecond before) until start, rise exactly
+    once within HIT_WINDOW, rise no more until RELEASE and be low at RELEASE.
+    """
+    quiet_from = start - QUIET_BEFORE if quiet_from is None else quiet_from
+    if quiet_from < time[0] or start + RELEASE > time[-1]:
+        raise MeasureError(f"the run ({time[0]:.4g} to {time[-1]:.4g} s) does not hold the pulse at {start:.4g} s and its windows")
+    _, before = window(time, hit, quiet_from, start)
+    edges = rises_between(time, hit, level, start, start + RELEASE)
+    answered = [edge for edge in edges if edge <= start + HIT_WINDOW]
+    correct = (before.max() < level and len(edges) == 1 and len(answered) == 1
+               and value_at(time, hit, start + RELEASE) < level)
+    return correct, (answered[0] - start if answered else None)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up train
+# ----------------------------------------------------------------------------
+
+def slot_results(time, hit, starts, level, enable, settled, tolerance):
+    """Correctness of each slot of a wake train.
+
+    A slot is correct when HIT is low from SLOT_LOW after the previous pulse (from enable, for
+    the first slot) until its pulse, rises once within HIT_WINDOW, and arrives within tolerance
+    of the settled channel's arrival for the same slot.
+    """
+    if len(settled) != len(starts):
+        raise MeasureError(f"{len(starts)} pulses in the wake train but {len(settled)} settled arrivals")
+    results = []
+    for index, start in enumerate(starts):
+        low_from = enable if index == 0 else starts[index - 1] + SLOT_LOW
+        _, before = window(time, hit, low_from, start)
+        answered = rises_between(time, hit, level, start, start + HIT_WINDOW)
+        on_time = len(answered) == 1 and abs((answered[0] - start) - settled[index]) <= tolerance
+        results.append(bool(before.max() < level and on_time))
+    return results
+
+
+def settled_arrivals(time, hit, starts, level):
+    """Arrival of each pulse in a run that starts awake. Every pulse must be answered once."""
+    arrivals = []
+    for start in starts:
+        answered = rises_between(time, hit, level, start, start + HIT_WINDOW)
+        if len(answered) != 1:
+            raise MeasureError(f"the settled channel answers the pulse at {start * 1e9:.1f} ns with {len(answered)} edges")
+        arrivals.append(answered[0] - start)
+    return arrivals
+
+
+def wake_time(results, starts, enable, last=10):
+    """Time from enable to the first slot from which every later slot is correct.
+
+    None unless the train has at least `last` slots and the last `last` of them are correct.
+    """
+    if len(results) < last or not all(results[-last:]):
+        return None
+    first = len(results)
+    while first > 0 and results[first - 1]:
+        first -= 1
+    return starts[first] - enable
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def startup_ratio(after_ramp, after_dip, all_correct):
+    """Supply current after the ramp over that after the longest EN dip, only if every pulse was hit."""
+    if not all_correct:
+        return None
+    if not after_dip > 0 or not after_ramp > 0:
+        raise MeasureError(f"supply currents {after_ramp:.4g} A and {after_dip:.4g} A are not both positive")
+    return after_ramp / after_dip
+
+
+# ----------------------------------------------------------------------------
+# Jitter
+# ----------------------------------------------------------------------------
+
+def integrated_noise(frequency, density, low=1e5, high=1e10):
+    """RMS of a noise density (V/sqrt(Hz)) integrated from low to high."""
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise MeasureError(f"the noise sweep ({frequency[0]:.3g} to {frequency[-1]:.3g} Hz) does not cover {low:.3g} to {high:.3g} Hz")
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
+
+
+def slope_at(time, signal, threshold, after):
+    """Slope of signal where it first rises through threshold after a given time."""
+    edges = [edge for edge in crossings(time, signal, threshold, "rise") if edge >= after]
+    if not edges:
+        raise MeasureError(f"the signal never rises through {threshold:.4g} V after {after:.4g} s")
+    edge = edges[0]
+    step = max(np.median(np.diff(time)), 1e-13)
+    before, later = value_at(time, signal, edge - 2 * step), value_at(time, signal, edge + 2 * step)
+    return (later - before) / (4 * step), edge
+
+
+def jitter(noise_rms, slope):
+    if not slope > 0:
+        raise MeasureError(f"slope of {slope:.4g} V/s at the threshold is not rising")
+    return noise_rms / slope
+
+
+# ----------------------------------------------------------------------------
+# Offset and linearity
+# ----------------------------------------------------------------------------
+
+def flip_point(threshold, hit, level):
+    """The threshold at which HIT falls as the threshold sweeps up. Exactly one fall is allowed."""
+    falls = crossings(threshold, hit, level, "fall")
+    rises = crossings(threshold, hit, level, "rise")
+    if len(falls) != 1 or len(rises):
+        raise MeasureError(f"HIT flips {len(falls)} times down and {len(rises)} times up in the threshold sweep")
+    return float(falls[0])
+
+
+def nonlinearity(charges, peaks, reference=11e-15):
+    """Largest departure, in percent, of peak over charge from its value at the reference charge."""
+    charges, peaks = np.asarray(charges), np.asarray(peaks)
+    nearest = int(np.argmin(np.abs(charges - reference)))
+    if abs(charges[nearest] - reference) > 0.05 * reference:
+        raise MeasureError(f"no pulse of {reference * 1e15:g} fC among {np.round(charges * 1e15, 2)}")
+    gain = peaks[nearest] / charges[nearest]
+    if not gain > 0:
+        raise MeasureError("the reference pulse gives no peak")
+    others = [index for index in range(len(charges)) if index != nearest]
+    return max(abs(peaks[index] / charges[index] / gain - 1) for index in others) * 100
+
+
+# ----------------------------------------------------------------------------
+# Mode changes
+# ----------------------------------------------------------------------------
+
+def false_and_missed(time, hit, starts, level):
+    """HIT rises that answer no pulse, and pulses that get no rise within HIT_WINDOW."""
+    edges = crossings(time, hit, level, "rise")
+    answering = [any(start <= edge <= start + HIT_WINDOW for start in starts) for edge in edges]
+    missed = sum(1 for start in starts if not any(start <= edge <= start + HIT_WINDOW for edge in edges))
+    return answering.count(False), missed
+
+
+def mean_current(time, current, start, stop):
+    return average(time, current, start, stop)

@@ -1,0 +1,116 @@
+# ============================================================================
+# wake.py    Wake-up bench: train, settled and quiet runs of wake.sp
+# ============================================================================
+"""Command bench for signoff: python3 -m lla.wake benches/wake.sp.
+
+The quiet run needs the train's result for the time of its one pulse, so the three runs of the
+plain deck are driven from here rather than from one ngspice control block.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import rules
+from .waveform import MeasureError, column, pulse_starts, read_table, supply
+
+PERIOD      = 25e-9
+ENABLE_AT   = 20e-9
+TRAIN_SPAN  = 1.5e-6
+QUIET_TRIES = 4
+TOLERANCE   = {0: 60e-12, 1: 30e-12}     # the mode's jitter limit
+
+
+def deck_body(path):
+    """The deck less its title line and .end, so that it can follow the sign-off header."""
+    lines = Path(path).read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def run(folder, name, body, header, netlist, parameters):
+    deck = folder / f"{name}.sp"
+    overrides = "\n".join(f".param {key}={value}" for key, value in parameters.items())
+    deck.write_text(f"* wake bench, {name} run\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n{overrides}\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode or problems:
+        raise MeasureError(f"ngspice failed in the {name} run: {(problems or ['exit code %d' % done.returncode])[0].strip()}")
+    table_path = folder / "wake.txt"
+    if not table_path.exists():
+        raise MeasureError(f"the {name} run wrote no wake.txt")
+    return read_table(table_path.rename(folder / f"{name}.txt"))
+
+
+def train_starts(table, stop):
+    starts = pulse_starts(column(table, "time"), column(table, "sensor"))
+    return [start for start in starts if start + rules.HIT_WINDOW <= stop]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lla.wake")
+    parser.add_argument("deck")
+    arguments = parser.parse_args(argv)
+    environment = os.environ
+    try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SPEED") if not environment.get(name)]
+        if missing:
+            raise MeasureError(f"{', '.join(missing)} not set: this is a signoff command bench")
+        folder, vdd = Path(environment["SIGNOFF_DIR"]), supply(environment.get("SIGNOFF_VDD"))
+        speed = int(float(environment["SIGNOFF_SPEED"]))
+        level, tolerance = vdd / 2, TOLERANCE[speed]
+        body = deck_body(arguments.deck)
+        stop = ENABLE_AT + TRAIN_SPAN + 0.8 * PERIOD
+        common = {"speed": speed, "en_at": ENABLE_AT, "period": PERIOD, "stop": stop}
+
+        def simulate(name, **parameters):
+            return run(folder, name, body, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], common | parameters)
+
+        # Settled and woken trains
+        settled = simulate("settled", awake=1, first_pulse=PERIOD)
+        train = simulate("train", awake=0, first_pulse=PERIOD)
+        starts = train_starts(train, stop)
+        others = train_starts(settled, stop)
+        if len(others) != len(starts) or max(abs(a - b) for a, b in zip(others, starts)) > 5e-12:
+            raise MeasureError("the settled and woken trains have different pulses")
+        arrivals = rules.settled_arrivals(column(settled, "time"), column(settled, "hit_out"), starts, level)
+        results = rules.slot_results(column(train, "time"), column(train, "hit_out"), starts, level, ENABLE_AT, arrivals, tolerance)
+        print(f"slots_correct = {sum(results)}")
+        print(f"settled_arrival_ns = {sorted(arrivals)[len(arrivals) // 2] * 1e9:.6g}")
+        woken = rules.wake_time(results, starts, ENABLE_AT)
+        if woken is None:
+            print("the woken train does not end in ten correct slots, so there is no wake time", file=sys.stderr)
+            return 0
+        print(f"train_wake_ns = {woken * 1e9:.6g}")
+
+        # Quiet runs: no pulse until the wake time, then one
+        first = round(woken / PERIOD) - 1
+        for attempt in range(QUIET_TRIES):
+            slot = first + attempt
+            if slot >= len(starts):
+                break
+            quiet = simulate(f"quiet{attempt}", awake=0, first_pulse=(slot + 1) * PERIOD, period=1)
+            time, out = column(quiet, "time"), column(quiet, "hit_out")
+            pulse = starts[slot]
+            found = pulse_starts(time, column(quiet, "sensor"))
+            if len(found) != 1 or abs(found[0] - pulse) > 5e-12:
+                raise MeasureError(f"the quiet run does not hold one pulse at {pulse * 1e9:.1f} ns")
+            correct, arrival = rules.hit_correct(time, out, pulse, level, quiet_from=ENABLE_AT)
+            if correct and abs(arrival - arrivals[slot]) <= tolerance and all(results[slot:]):
+                print(f"quiet_runs = {attempt + 1}")
+                print(f"wake_ns = {(pulse - ENABLE_AT) * 1e9:.6g}")
+                return 0
+        print(f"no quiet run from slot {first} on gives a correct first hit, so there is no wake time", file=sys.stderr)
+        return 0
+    except MeasureError as error:
+        print(f"Error: wake: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

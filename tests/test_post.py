@@ -1,0 +1,84 @@
+# ============================================================================
+# test_post.py    Post scripts on written tables, good and bad
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import VDD, logic_wave, triangle_train, write_table
+from lla import post
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+def hit_table(folder, highs, pulse=1.1e-6):
+    time = np.arange(0, 1.15e-6, 20e-12)
+    fout = 0.2 + 0.055 * triangle_train(time, [pulse]) / 15e-6
+    write_table(folder / "hit.txt", {"time": time, "hit_out": logic_wave(time, highs),
+                                     "fout": fout, "sensor": triangle_train(time, [pulse])})
+
+
+def test_hit_post_prints_a_correct_hit(tmp_path, capsys):
+    hit_table(tmp_path, [(1.1e-6 + 1.3e-9, 1.1e-6 + 2.5e-9)])
+    assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert found["correct"] == 1
+    assert found["peak_mv"] == pytest.approx(55, abs=0.5)
+    assert found["arrival_ns"] == pytest.approx(1.325, abs=0.02)
+
+
+def test_hit_post_prints_a_false_hit_as_incorrect(tmp_path, capsys):
+    hit_table(tmp_path, [(0.5e-6, 0.5e-6 + 1e-9), (1.1e-6 + 1.3e-9, 1.1e-6 + 2.5e-9)])
+    assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["correct"] == 0
+
+
+def test_post_fails_on_missing_or_garbled_input(tmp_path, capsys):
+    assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    (tmp_path / "hit.txt").write_text(" time hit_out fout sensor\n 0 0 0.2 0\n 1e-9 garbage 0.2 0\n")
+    assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    hit_table(tmp_path, [])
+    assert post.main(["hit", "--dir", str(tmp_path), "--vdd", "nothing"]) == 1
+    assert post.main(["hit", "--vdd", str(VDD)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_hit_post_needs_exactly_one_pulse(tmp_path, capsys):
+    time = np.arange(0, 1.15e-6, 20e-12)
+    write_table(tmp_path / "hit.txt", {"time": time, "hit_out": 0 * time, "fout": 0.2 + 0 * time,
+                                       "sensor": triangle_train(time, [0.5e-6, 1.1e-6])})
+    assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_offset_post_gives_the_flip_less_the_baseline(tmp_path, capsys):
+    threshold = np.linspace(0.15, 0.25, 1001)
+    write_table(tmp_path / "offset.txt", {"v-sweep": threshold, "vth_in": threshold,
+                                          "hit_out": np.where(threshold < 0.2032, VDD, 0.0),
+                                          "fout": np.full_like(threshold, 0.2)})
+    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["offset_mv"] == pytest.approx(3.2, abs=0.1)
+
+
+def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
+    time = np.arange(99e-6, 107.1e-6, 1e-9)
+    starts = [101.0e-6, 102.25e-6, 103.7e-6, 107.0e-6]
+    hits = [(start + 1.5e-9, start + 3e-9) for start in starts]
+    table = {"time": time, "hit_out": logic_wave(time, hits), "en_in": np.full_like(time, VDD),
+             "supply_current": np.full_like(time, -1.5e-3), "sensor": triangle_train(time, starts)}
+    write_table(tmp_path / "startup.txt", table)
+    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct"] == 4
+    assert found["idd_ramp_ua"] == pytest.approx(1500)
+
+    table["hit_out"] = logic_wave(time, hits[:3])
+    write_table(tmp_path / "startup.txt", table)
+    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert "ratio" not in found and found["hits_correct"] == 3
