@@ -12,7 +12,7 @@ vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
 vdac   vth_dac     0 {vth_level}
-isensor sensor_in 0 DC 0 AC 1 PULSE(0 15u {t_pulse} 455p 1010p 1f 1)
+isensor sensor_in 0 DC 0 AC 1 PULSE(0 15u {t_pulse} 455p 1010p 1p 1)
 vsense  in        sensor_in 0
 
 xdut vdda 0 in en speed vth hit channel

@@ -15,20 +15,31 @@ vdac   vth_dac     0 {vth_level}
 xdut vdda 0 in en speed vth hit channel
 
 .control
-save v(hit) v(vth) v(xdut.xopen.fout)
+save v(hit) v(vth) v(vdda) v(xdut.xopen.fout)
+set wr_singlescale
+set wr_vecnames
 
-* Sweep 50 mV either side of the baseline
+* Coarse sweep, 50 mV either side of the baseline
 op
 let baseline = v(xdut.xopen.fout)
 let low = baseline - 0.05
 let high = baseline + 0.05
 print baseline
-dc vdac $&low $&high 0.1m
+dc vdac $&low $&high 1m
 let hit_out = v(hit)
 let vth_in = v(vth)
 let fout = v(xdut.xopen.fout)
-set wr_singlescale
-set wr_vecnames
+wrdata offset_coarse.txt vth_in hit_out fout
+
+* Fine sweep, 1 mV either side of the coarse flip
+let half = mean(v(vdda)) / 2
+meas dc coarse_flip find v(vth) when v(hit)=$&half fall=1
+let fine_low = coarse_flip - 1m
+let fine_high = coarse_flip + 1m
+dc vdac $&fine_low $&fine_high 0.05m
+let hit_out = v(hit)
+let vth_in = v(vth)
+let fout = v(xdut.xopen.fout)
 wrdata offset.txt vth_in hit_out fout
 .endc
 .end

@@ -13,7 +13,7 @@ vddb   vddb        0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
 ven    en_drive    0 PWL(0 {max(awake,en_before)*vdd} {en_at} {max(awake,en_before)*vdd} {en_at+100p} {vdd})
 vdac   vth_dac     0 {vth_level}
-isensor sensor_in 0 PULSE(0 15u {en_at+first_pulse} 455p 1010p 1f {period})
+isensor sensor_in 0 PULSE(0 15u {en_at+first_pulse} 455p 1010p 1p {period})
 vsense  in        sensor_in 0
 
 xdut vdda 0 in en speed vth hit channel

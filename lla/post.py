@@ -92,8 +92,12 @@ def startup(folder, vdd):
 
 
 def offset(folder, vdd):
+    coarse = read_table(folder / "offset_coarse.txt")
     table = read_table(folder / "offset.txt")
+    rough = rules.flip_point(column(coarse, "vth_in"), column(coarse, "hit_out"), level_of(vdd))
     flip = rules.flip_point(column(table, "vth_in"), column(table, "hit_out"), level_of(vdd))
+    if abs(flip - rough) > 1.5e-3:
+        raise MeasureError(f"the fine sweep flips at {flip:.5f} V, away from the coarse {rough:.5f} V")
     baseline = float(np.median(column(table, "fout")))
     show("flip_v", flip)
     show("offset_mv", (flip - baseline) * 1e3)

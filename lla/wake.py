@@ -25,9 +25,18 @@ TOLERANCE   = {0: 60e-12, 1: 30e-12}     # the mode's jitter limit
 
 
 def deck_body(path):
-    """The deck less its title line and .end, so that it can follow the sign-off header."""
-    lines = Path(path).read_text().splitlines()
-    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    """The deck less its title line and .end, with its includes made absolute, to follow the sign-off header."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise MeasureError(f"no deck at {path}")
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and not Path(match[1]).is_absolute():
+            line = f'.include "{(path.parent / match[1]).resolve()}"'
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def run(folder, name, body, header, netlist, parameters):

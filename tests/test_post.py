@@ -56,13 +56,27 @@ def test_hit_post_needs_exactly_one_pulse(tmp_path, capsys):
     assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
+def offset_tables(folder, flip, fine_flip=None):
+    fine_flip = flip if fine_flip is None else fine_flip
+    for name, threshold, edge in (("offset_coarse.txt", np.linspace(0.15, 0.25, 101), flip),
+                                  ("offset.txt", np.linspace(fine_flip - 1e-3, fine_flip + 1e-3, 41), fine_flip)):
+        write_table(folder / name, {"v-sweep": threshold, "vth_in": threshold,
+                                    "hit_out": np.clip((edge - threshold) / 1e-5, -1, 1) * VDD / 2 + VDD / 2,
+                                    "fout": np.full_like(threshold, 0.2)})
+
+
 def test_offset_post_gives_the_flip_less_the_baseline(tmp_path, capsys):
-    threshold = np.linspace(0.15, 0.25, 1001)
-    write_table(tmp_path / "offset.txt", {"v-sweep": threshold, "vth_in": threshold,
-                                          "hit_out": np.where(threshold < 0.2032, VDD, 0.0),
-                                          "fout": np.full_like(threshold, 0.2)})
+    offset_tables(tmp_path, 0.20321)
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["offset_mv"] == pytest.approx(3.2, abs=0.1)
+    assert figures(capsys)["offset_mv"] == pytest.approx(3.21, abs=0.02)
+    offset_tables(tmp_path, 0.19679)
+    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["offset_mv"] == pytest.approx(-3.21, abs=0.02)
+
+
+def test_offset_post_fails_when_the_sweeps_disagree(tmp_path, capsys):
+    offset_tables(tmp_path, 0.2032, fine_flip=0.2062)
+    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
 def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):

@@ -18,7 +18,7 @@ T {Cascode
 same size as M1, hides its Cgd from OUT} 60 40 0 0 0.2 0.2 {}
 T {Rf 5 kOhm
 0.69 um wide poly, 9.6 um long} -520 -20 0 0 0.2 0.2 {}
-T {Cf about 20 fF
+T {Cf about 28 fF
 damps the loop, sized in slow mode at ss_hot} -520 140 0 0 0.2 0.2 {}
 T {Sleep clamp
 pulls OUT and, through Rf, IN to VSS} 460 40 0 0 0.2 0.2 {}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/res_high_po.sym} -300 40 0 0 {name=R1 W=0.69 L=9.6 model=res_hig
 C {lab_pin.sym} -300 10 0 0 {name=l21 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -300 70 0 0 {name=l22 sig_type=std_logic lab=FB}
 C {lab_pin.sym} -320 40 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=C1 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 0 {name=l24 sig_type=std_logic lab=FB}
 C {lab_pin.sym} -300 230 0 0 {name=l25 sig_type=std_logic lab=OUT}
 C {capa.sym} -500 380 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire estimate"}
