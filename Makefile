@@ -9,7 +9,7 @@ PYTHON   ?= python3
 LEAVES   := wake bias tia follower disc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test typical clean
+.PHONY: all netlists test typical power-corners clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := hit jitter power standby wake offset loop startup mode linearity
@@ -46,6 +46,10 @@ test: netlists
 # Every bench of the channel at the typical corner, with its figures
 typical: netlists
 	signoff sim signoff/channel.toml $(BENCHES) --corner tt
+
+# Supply power and standby at every corner, for the datasheet
+power-corners: netlists
+	signoff sim signoff/channel.toml power standby --corner tt,ss_cold,ss_hot,ff_hot
 
 clean:
 	rm -rf build

@@ -74,7 +74,8 @@ The table lists the failing case, its severity, the fix and its cover.
      - medium
      - No bias-line decoupling. VBP_TIA carries the same current in both
        modes and SPEED switches TIA load fingers.
-     - wake_up row in slow mode at ss_cold
+     - wake_up row in slow mode at ss_cold; the .noise share of the bias
+       lines at FOUT is not recorded yet and stands in signoff/pending
    * - 7
      - A SPEED edge with EN high moves FOUT at once, which gives one long
        false HIT or missed hits, and nothing blanked HIT.

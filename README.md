@@ -1,0 +1,128 @@
+# LLA timing channel
+
+This IP is one timing channel of a pixel readout chip for 4D tracking with thin
+AC-LGAD sensors, in SKY130 with 1.8 V devices only. It takes the current of one
+sensor pad and gives a leading-edge hit (HIT) whose rising edge marks the
+arrival time. A shunt-feedback TIA with a 5 kOhm res_high_po feedback resistor
+drives an nfet_01v8_lvt source follower and a continuous-time discriminator. A
+constant-gm reference biases every stage, SPEED trades power for timing, and EN
+power-pulses the channel between beam spills. In sleep every bias line is
+parked at the rail that turns its devices off, so the channel draws leakage
+alone, and it gives a correct hit within about 150 ns of EN.
+
+```
+                  EN   SPEED                                   VTH
+                   |     |                                      |
+                +--v-----v--+  SLEEP, ARM                       |
+                |   wake    |----------------------------+      |
+                +-----------+                            |      |
+                +-----------+  VBP_TIA, VBP_TIA4, VCAS   |  VBN |  VBP, VBN, ARM
+                |   bias    |-------+-------------+------+------+------+
+                +-----------+       |             |             |      |
+    pad            +----------------v--+   +------v---+   +-----v------v--+
+  IN o----+--------| tia  Rf 5k || Cf  |-->| follower |-->|     disc      |--> HIT
+          |        +-------------------+   +----------+   +---------------+
+        120 fF         TOUT ~ 0.8 V         FOUT ~ 0.2 V   INP = FOUT, INN = VTH
+```
+
+## 1. Results
+
+The table below gives each row of the specification as the last whole
+`signoff run signoff/channel.toml` printed it, on the schematics (leaf blocks
+with junction areas and estimated wire loads) at tt, ss_cold, ss_hot and
+ff_hot. No block is drawn yet, so no figure comes from an extracted layout, and
+the model is not built yet.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Correct hit on 11 fC, tt | 1 | 1 | both modes | schematic | met |
+| Correct hit on 11 fC, every corner | 1 | 1 | every corner, both modes | schematic | met |
+| Fast-mode jitter at 11 fC | 30 ps | 7.09 ps | ff_hot | schematic | met |
+| Slow-mode jitter at 11 fC | 60 ps | 9.03 ps | ff_hot | schematic | met |
+| Fast-mode supply power | 5 mW | 2.72 mW | tt | schematic | met |
+| Slow-mode supply power | 1.5 mW | 0.97 mW | tt | schematic | met |
+| Standby current, EN low | 2 uA | 0.25 uA | ff_hot, fast | schematic | met |
+| Wake-up, EN to a correct hit | 1000 ns | 150 ns | ss_hot, slow | schematic | met |
+| Discriminator offset sigma | 5 mV | 6.39 mV | ff_hot, slow | schematic, 30 samples | pending |
+| TIA loop phase margin | 45 deg | 50.3 deg | ss, slow, -20 C | schematic | met |
+| Start-up current ratio | 0.95 to 1.05 | 1.0003 | ff_hot, fast | schematic | met |
+| Model against transistors, follower peak | 10 % | none | | model not built | pending |
+| Wake-up, stretch | 200 ns | 150 ns | ss_hot, slow | schematic | met |
+| Follower peak linearity to 30 fC, stretch | 5 % | 10.6 % | tt, slow | schematic | missed |
+| No false hit on a SPEED change (own row) | 0 | 0 | every corner | schematic | met |
+| Hit after a SPEED change (own row) | 0 missed | 0 | every corner | schematic | met |
+
+Every open item, with its reason and best figure, is listed in
+`signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
+is signed off. The last whole run ended in SIGNOFF FAIL for the offset row,
+which is listed as pending, and for the model row, which has no bench yet.
+
+## 2. Running it
+
+The channel at the typical corner, every bench, with its figures:
+
+    make typical
+
+The unit tests and every sign-off configuration in `signoff/`, whole (this is
+what CI runs):
+
+    make test
+
+## 3. Tools
+
+The project needs the tools below. `.ci/run` installs what is missing from
+Debian's packages and installs the Python packages of `requirements.txt` into
+`build/venv`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: runs the benches at every corner and holds each figure to the specification |
+| ngspice 45 | every simulation |
+| xschem | netlists the leaf schematics (`make`) |
+| SKY130 PDK under `$PDK_ROOT` | device models, standard cells for the bench drivers, xschem symbols |
+| Python 3 with numpy, scipy, pytest, matplotlib | bench measurements and their tests |
+
+## 4. Ports
+
+The channel cell (`netlist/channel.spice`) has the ports below, in this order.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | analog and digital supply |
+| VSS | supply | 0 V | substrate and ground |
+| IN | input | rests at one Vgs (about 0.8 V) | sensor pad, AC-coupled sensor |
+| EN | input | 1.8 V CMOS | 1 runs the channel, 0 sleeps |
+| SPEED | input | 1.8 V CMOS | 1 fast (TIA 1 mA), 0 slow (TIA 200 uA) |
+| VTH | input | 0.1 to 0.5 V from a DAC | threshold, 20 mV above the FOUT baseline of the mode |
+| HIT | output | 1.8 V CMOS | high while FOUT is above VTH and the channel is armed |
+
+The FOUT baseline differs between the modes by about 24 mV at tt, so VTH must
+be set for each mode. SPEED and VTH are changed with EN low: lower EN, change
+SPEED and VTH, let VTH settle, then raise EN. A change with EN high is allowed
+only if VTH for the new mode is written within 20 ns of the SPEED edge, so that
+it has settled before SETTLE ends. The mode bench checks that case at the
+deadline.
+
+## 5. Power at every corner
+
+Supply power is specified at tt. The power bench was also run at every corner
+(`make power-corners`, schematic), with the results below.
+
+| Corner | Fast | Slow |
+|---|---|---|
+| tt, 1.80 V, 27 C | 2.72 mW | 0.97 mW |
+| ss_cold, 1.71 V, -20 C | 1.90 mW | 0.68 mW |
+| ss_hot, 1.71 V, 85 C | 2.65 mW | 0.94 mW |
+| ff_hot, 1.89 V, 85 C | 4.03 mW | 1.43 mW |
+
+## 6. Layout of the project
+
+| Path | Content |
+|---|---|
+| `xschem/` | leaf schematics: wake, bias, tia, follower, disc |
+| `netlist/channel.spice` | upper level, with the wire estimates between blocks |
+| `benches/` | one ngspice deck a bench, and the shared fixture |
+| `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`) |
+| `signoff/` | sign-off configuration, the locked rows and the pending list |
+| `tests/` | unit tests of the measurements |
+| `doc/` | design review results and notes on design failures |
