@@ -74,8 +74,11 @@ The table lists the failing case, its severity, the fix and its cover.
      - medium
      - No bias-line decoupling. VBP_TIA carries the same current in both
        modes and SPEED switches TIA load fingers.
-     - wake_up row in slow mode at ss_cold; the .noise share of the bias
-       lines at FOUT is not recorded yet and stands in signoff/pending
+     - wake_up row in slow mode at ss_cold; the noise bench gives the bias
+       block's share of the FOUT noise power (stretch row bias_noise_share).
+       It showed the VBP_TIA line far above a tenth, so that line is now
+       filtered; the rest of the bias block is still above a tenth and stands
+       in signoff/pending
    * - 7
      - A SPEED edge with EN high moves FOUT at once, which gives one long
        false HIT or missed hits, and nothing blanked HIT.

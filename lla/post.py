@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -128,8 +129,47 @@ def mode(folder, vdd):
     show("missed_hits", missed)
 
 
+BLOCKS = ("bias", "tia", "follower", "disc", "wake")
+
+
+def noise_share(folder, vdd):
+    """Share of each block in the FOUT noise power, from ngspice's integrated noise of every device."""
+    path = folder / "noise_devices.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            if line.strip():
+                raise MeasureError(f"{path}: unreadable line {line.strip()[:60]!r}")
+            continue
+        try:
+            values[match[1]] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}: {match[2]!r} is not a number") from None
+    total = values.get("onoise_total")
+    if not total or not total > 0:
+        raise MeasureError(f"{path} has no total output noise")
+    # A device's own total, not its parts (id, 1overf, thermal and so on)
+    devices = {name: value for name, value in values.items()
+               if re.fullmatch(r"onoise_total\.m\.\S+\.msky130_fd_pr__\w+", name)
+               or re.fullmatch(r"onoise_total_r\.\S+\.r(body|head)", name)}
+    power = sum(value ** 2 for value in devices.values())
+    if abs(power / total ** 2 - 1) > 0.02:
+        raise MeasureError(f"the devices' noise adds up to {power ** 0.5:.4g} V, not the total {total:.4g} V")
+    shares = dict.fromkeys(BLOCKS, 0.0)
+    for name, value in devices.items():
+        block = re.search(r"\.xopen\.x(\w+?)\.", name)
+        if block and block[1] in shares:
+            shares[block[1]] += value ** 2 / total ** 2 * 100
+    show("noise_uv", total * 1e6)
+    for block, share in shares.items():
+        show(f"{block}_share_pct", share)
+
+
 BENCHES = {"hit": hit, "jitter": jitter, "loop": loop_bench, "startup": startup,
-           "offset": offset, "linearity": linearity, "mode": mode}
+           "offset": offset, "linearity": linearity, "mode": mode, "noise": noise_share}
 
 
 def main(argv=None):

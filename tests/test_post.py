@@ -96,3 +96,39 @@ def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
     assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
     found = figures(capsys)
     assert "ratio" not in found and found["hits_correct"] == 3
+
+
+def noise_devices(folder, bias=3e-4, tia=4e-4, parts=True, total=None):
+    rows = {
+        "inoise_total": 7e-6,
+        "onoise_total.m.xdut.xopen.xbias.xmt2.msky130_fd_pr__nfet_01v8": bias,
+        "onoise_total.m.xdut.xopen.xtia.xm1.msky130_fd_pr__nfet_01v8": tia,
+        "onoise_total_r.xdut.xopen.xtia.xr1.rbody": 0.0,
+    }
+    if parts:
+        rows["onoise_total.m.xdut.xopen.xbias.xmt2.msky130_fd_pr__nfet_01v8.id"] = bias
+        rows["onoise_total_r.xdut.xopen.xtia.xr1.rbody_thermal"] = 0.0
+    rows["onoise_total"] = total if total is not None else (bias ** 2 + tia ** 2) ** 0.5
+    (folder / "noise_devices.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in rows.items()))
+
+
+def test_noise_share_of_known_contributions(tmp_path, capsys):
+    noise_devices(tmp_path)
+    assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert found["bias_share_pct"] == pytest.approx(36.0)
+    assert found["tia_share_pct"] == pytest.approx(64.0)
+    assert found["noise_uv"] == pytest.approx(500.0)
+    noise_devices(tmp_path, bias=4e-4, tia=3e-4)
+    assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["bias_share_pct"] == pytest.approx(64.0)
+
+
+def test_noise_share_fails_on_bad_input(tmp_path, capsys):
+    assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    noise_devices(tmp_path, total=1e-3)
+    assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    noise_devices(tmp_path)
+    with open(tmp_path / "noise_devices.txt", "a") as handle:
+        handle.write("onoise_total.m.xdut.xopen.xdisc.xm1.msky130_fd_pr__pfet_01v8_lvt = garbage\n")
+    assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1

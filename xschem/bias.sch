@@ -213,13 +213,27 @@ T {VBP_TIA and VBP_TIA4 lines} 1360 1100 0 0 0.25 0.25 {}
 T {MT1 is a half-width unit at 20 uA, which gives 40 uA in each W=5 unit.
 VBP_TIA4 follows through MT4/MT5 in fast mode and MT6 parks it
 at VDD in slow mode and in sleep.} 1360 1450 0 0 0.2 0.2 {}
+T {Line filters
+The reference noise reached FOUT through the 1:50 mirror
+as half of its noise power. RF1 with the five-unit group
+(about 100 fF) and RF4 with the twenty-unit group (about
+370 fF) put both poles near 20 MHz, and add about 35 ns
+of settling, still inside SETTLE.} 1360 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=RF1 W=0.35 L=88 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l300 sig_type=std_logic lab=vbp_tia_ref}
+C {lab_pin.sym} 1600 1530 0 0 {name=l301 sig_type=std_logic lab=VBP_TIA}
+C {lab_pin.sym} 1580 1500 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 1500 0 0 {name=RF4 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1470 0 0 {name=l303 sig_type=std_logic lab=vbp_tia_ref}
+C {lab_pin.sym} 1800 1530 0 0 {name=l304 sig_type=std_logic lab=vbp_tia4_filtered}
+C {lab_pin.sym} 1780 1500 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1200 0 0 {name=MT1 L=0.35 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1230 0 1 {name=l160 sig_type=std_logic lab=VBP_TIA}
-C {lab_pin.sym} 1380 1200 0 0 {name=l161 sig_type=std_logic lab=VBP_TIA}
+C {lab_pin.sym} 1420 1230 0 1 {name=l160 sig_type=std_logic lab=vbp_tia_ref}
+C {lab_pin.sym} 1380 1200 0 0 {name=l161 sig_type=std_logic lab=vbp_tia_ref}
 C {lab_pin.sym} 1420 1170 0 1 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 1200 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1350 0 0 {name=MT2 L=0.5 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1320 0 1 {name=l164 sig_type=std_logic lab=VBP_TIA}
+C {lab_pin.sym} 1420 1320 0 1 {name=l164 sig_type=std_logic lab=vbp_tia_ref}
 C {lab_pin.sym} 1380 1350 0 0 {name=l165 sig_type=std_logic lab=nmirror}
 C {lab_pin.sym} 1420 1380 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1350 0 1 {name=l167 sig_type=std_logic lab=VSS}
@@ -229,14 +243,14 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l169 sig_type=std_logic lab=sleep_b}
 C {lab_pin.sym} 1620 1170 0 1 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 1200 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1350 0 0 {name=MT4 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1320 0 1 {name=l172 sig_type=std_logic lab=VBP_TIA}
+C {lab_pin.sym} 1820 1320 0 1 {name=l172 sig_type=std_logic lab=vbp_tia4_filtered}
 C {lab_pin.sym} 1780 1350 0 0 {name=l173 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1820 1380 0 1 {name=l174 sig_type=std_logic lab=VBP_TIA4}
 C {lab_pin.sym} 1820 1350 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1350 0 0 {name=MT5 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1380 0 1 {name=l176 sig_type=std_logic lab=VBP_TIA4}
 C {lab_pin.sym} 1980 1350 0 0 {name=l177 sig_type=std_logic lab=fast_b}
-C {lab_pin.sym} 2020 1320 0 1 {name=l178 sig_type=std_logic lab=VBP_TIA}
+C {lab_pin.sym} 2020 1320 0 1 {name=l178 sig_type=std_logic lab=vbp_tia4_filtered}
 C {lab_pin.sym} 2020 1350 0 1 {name=l179 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MT6 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1230 0 1 {name=l180 sig_type=std_logic lab=VBP_TIA4}

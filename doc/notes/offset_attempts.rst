@@ -8,9 +8,13 @@ Discriminator offset sigma above 5 mV
 Failure
 -------
 
-The offset row (30 mismatch samples a corner and mode, schematic) gives a
+The offset row (30 mismatch samples a corner and mode, schematic) gave a
 sigma of 5.58 to 6.39 mV, worst at ff_hot in slow mode, against the 5 mV limit
-of the specification.
+of the specification. After the VBP_TIA filter was added to the bias block, the
+same row gave 4.70 to 5.07 mV. The two filter resistors draw mismatch of their
+own, which moves every later draw of the samples, so the two runs are two draws
+of the same circuit. With 30 samples a sigma is known to about 13%, and both
+runs put the offset at or above the limit.
 
 Cause
 -----
