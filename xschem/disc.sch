@@ -22,17 +22,18 @@ C {lab_pin.sym} 80 -540 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 -510 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -540 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {20 VBP units, 200 uA in both modes} 150 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=0.8 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=0.8 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -370 0 1 {name=l7 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 20 -400 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M2 L=0.8 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M2 L=0.8 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 -400 0 0 {name=l10 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 -370 0 1 {name=l11 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 -400 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {19 um2 each for about 3 mV offset sigma.
+T {29 um2 each, and gm near that of the mirror,
+for an offset sigma near 4 mV.
 Bulk at VDD raises TAIL, which keeps the pair
 saturated with INP down to 0.1 V.} -100 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M3 L=0.5 W=20 nf=10 mult=1 ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

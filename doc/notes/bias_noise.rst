@@ -27,7 +27,8 @@ Fix
 A res_high_po filter sits between the VBP_TIA diode and each load group: 88 um
 (about 80 kOhm) to the five-unit group and 22 um (about 20 kOhm) to the
 twenty-unit group, each with a pole near 20 MHz on the group's own gate
-capacitance. The block's share fell to 21 to 31%, and the wake-up time stayed
+capacitance. The block's share fell to 21 to 31% (23 to 33% once the discriminator's input
+pair was widened), and the wake-up time stayed
 at 100 to 150 ns at every corner (wake bench). The remaining share is spread
 over the reference core, the VBN line and the VCAS line, which are not filtered
 yet.

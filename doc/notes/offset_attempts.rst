@@ -48,7 +48,15 @@ corner with the hit bench.
      - Input pair 48/0.5 um lvt (gm about 2.5 times higher)
      - 4.88 mV (slow), 4.77 mV (fast)
      - slow-mode hit missed at ss_hot and ff_hot
+   * - 3
+     - Input pair 36/0.8 um lvt (29 um2, gm about 1.3 times higher)
+     - 3.91 to 4.45 mV over every corner and mode, worst at ff_hot slow
+     - correct at every corner in both modes
 
-The row stays in signoff/pending with its figure. A next attempt has to lower
-the mirror's gm and keep the first stage's bandwidth, for example with source
-degeneration of the mirror and the second stage together.
+Fix
+---
+
+The input pair is 36/0.8 um (attempt 3). Its offset figures come from the same
+draw as the 4.70 to 5.07 mV run, since only sizes changed. The mirror still
+has more gm than the pair, so a later revision can lower the offset further
+with source degeneration of the mirror and the second stage together.

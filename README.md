@@ -37,26 +37,26 @@ the model is not built yet.
 |---|---|---|---|---|---|
 | Correct hit on 11 fC, tt | 1 | 1 | both modes | schematic | met |
 | Correct hit on 11 fC, every corner | 1 | 1 | every corner, both modes | schematic | met |
-| Fast-mode jitter at 11 fC | 30 ps | 6.41 ps | ff_hot | schematic | met |
-| Slow-mode jitter at 11 fC | 60 ps | 6.77 ps | ff_hot | schematic | met |
+| Fast-mode jitter at 11 fC | 30 ps | 6.24 ps | ff_hot | schematic | met |
+| Slow-mode jitter at 11 fC | 60 ps | 6.68 ps | ff_hot | schematic | met |
 | Fast-mode supply power | 5 mW | 2.72 mW | tt | schematic | met |
 | Slow-mode supply power | 1.5 mW | 0.97 mW | tt | schematic | met |
 | Standby current, EN low | 2 uA | 0.25 uA | ff_hot, fast | schematic | met |
 | Wake-up, EN to a correct hit | 1000 ns | 150 ns | ss_cold fast, ss_hot | schematic | met |
-| Discriminator offset sigma | 5 mV | 5.07 mV | ff_hot, slow | schematic, 30 samples | pending |
-| TIA loop phase margin | 45 deg | 50.8 deg | ss, slow, -20 C | schematic | met |
-| Start-up current ratio | 0.95 to 1.05 | 1.0011 | ff_hot, slow | schematic | met |
+| Discriminator offset sigma | 5 mV | 4.45 mV | ff_hot, slow | schematic, 30 samples | met |
+| TIA loop phase margin | 45 deg | 50.6 deg | ss, slow, -20 C | schematic | met |
+| Start-up current ratio | 0.95 to 1.05 | 0.999 | ff_hot, slow | schematic | met |
 | Model against transistors, follower peak | 10 % | none | | model not built | pending |
 | Wake-up, stretch | 200 ns | 150 ns | ss_cold fast, ss_hot | schematic | met |
-| Follower peak linearity to 30 fC, stretch | 5 % | 10.6 % | tt, slow | schematic | missed |
+| Follower peak linearity to 30 fC, stretch | 5 % | 10.8 % | ff_hot, slow | schematic | missed |
 | No false hit on a SPEED change (own row) | 0 | 0 | every corner | schematic | met |
 | Hit after a SPEED change (own row) | 0 missed | 0 | every corner | schematic | met |
-| Bias block share of FOUT noise power (own row, stretch) | 10 % | 31.3 % | ff_hot, fast | schematic | missed |
+| Bias block share of FOUT noise power (own row, stretch) | 10 % | 32.9 % | ff_hot, fast | schematic | missed |
 
 Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
-is signed off. The last whole run ended in SIGNOFF OPEN: the offset row and
-the model row, which has no bench yet, are listed as pending.
+is signed off. The last whole run ended in SIGNOFF OPEN, because the model row
+has no bench yet and is listed as pending.
 
 ## 2. Running it
 
