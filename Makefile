@@ -9,7 +9,7 @@ PYTHON   ?= python3
 LEAVES   := wake bias tia follower disc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test typical power-corners clean
+.PHONY: all netlists test typical power-corners plots clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := hit jitter power standby wake offset loop startup mode linearity
@@ -50,6 +50,11 @@ typical: netlists
 # Supply power and standby at every corner, for the datasheet
 power-corners: netlists
 	signoff sim signoff/channel.toml power standby --corner tt,ss_cold,ss_hot,ff_hot
+
+# Datasheet curves, committed in doc/plots
+plots: netlists
+	signoff sim signoff/channel.toml hit jitter loop --corner tt --out build/plots
+	$(PYTHON) -m lla.plots build/plots doc/plots
 
 clean:
 	rm -rf build

@@ -103,7 +103,8 @@ def main(argv=None):
             slot = first + attempt
             if slot >= len(starts):
                 break
-            quiet = simulate(f"quiet{attempt}", awake=0, first_pulse=(slot + 1) * PERIOD, period=1)
+            quiet = simulate(f"quiet{attempt}", awake=0, first_pulse=(slot + 1) * PERIOD, period=1,
+                             stop=starts[slot] + 2 * rules.RELEASE)
             time, out = column(quiet, "time"), column(quiet, "hit_out")
             pulse = starts[slot]
             found = pulse_starts(time, column(quiet, "sensor"))

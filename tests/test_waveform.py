@@ -2,6 +2,8 @@
 # test_waveform.py    Tables, edges and pulses
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -40,17 +42,18 @@ def test_table_joins_complex_columns(tmp_path):
     assert table["i(v1)"][1] == pytest.approx(1e-3)
 
 
-def test_missing_and_garbled_tables_fail(tmp_path):
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("case", ["garbled_table.txt", "short_rows_table.txt", "nan_table.txt"])
+def test_garbled_tables_fail(case):
+    with pytest.raises(MeasureError):
+        read_table(CASES / case)
+
+
+def test_missing_and_backward_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" time hit_out\n 0 0\n 1e-9 nan\n 2e-9 1.8\n")
-    with pytest.raises(MeasureError):
-        read_table(garbled)
-    short = tmp_path / "short.txt"
-    short.write_text(" time hit_out\n 0 0 0\n 1e-9 1.8 0\n 2e-9 1.8 0\n")
-    with pytest.raises(MeasureError):
-        read_table(short)
     backwards = tmp_path / "backwards.txt"
     write_table(backwards, {"time": np.array([0, 2e-9, 1e-9]), "hit_out": np.zeros(3)})
     with pytest.raises(MeasureError):

@@ -1,0 +1,32 @@
+# ============================================================================
+# test_wake_bench.py    Wake bench driver without simulation
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from lla import wake
+from lla.waveform import MeasureError
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "wake.sp"
+
+
+def test_deck_body_drops_the_title_and_end_and_anchors_includes():
+    body = wake.deck_body(DECK)
+    assert not body.startswith("wake:")
+    assert ".end\n" not in body + "\n" and not body.rstrip().endswith(".end")
+    include = next(line for line in body.splitlines() if line.startswith(".include"))
+    assert str(DECK.parent / "fixture.spice") in include
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        wake.deck_body(tmp_path / "absent.sp")
+
+
+def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SPEED", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert wake.main([str(DECK)]) == 1
+    assert "wake_ns" not in capsys.readouterr().out

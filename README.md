@@ -81,7 +81,7 @@ Debian's packages and installs the Python packages of `requirements.txt` into
 | ngspice 45 | every simulation |
 | xschem | netlists the leaf schematics (`make`) |
 | SKY130 PDK under `$PDK_ROOT` | device models, standard cells for the bench drivers, xschem symbols |
-| Python 3 with numpy, scipy, pytest, matplotlib | bench measurements and their tests |
+| Python 3 with numpy, pytest, matplotlib | bench measurements, their tests and the plots |
 
 ## 4. Ports
 
@@ -116,7 +116,19 @@ Supply power is specified at tt. The power bench was also run at every corner
 | ss_hot, 1.71 V, 85 C | 2.65 mW | 0.94 mW |
 | ff_hot, 1.89 V, 85 C | 4.03 mW | 1.43 mW |
 
-## 6. Layout of the project
+## 6. Curves
+
+The curves below come from the hit, jitter and loop benches at tt on the
+schematics (`make plots`, which writes them to `doc/plots`). The first shows
+FOUT and HIT for an 11 fC hit in both modes, the second the TIA loop gain with
+its phase margins, and the third the FOUT noise density that the jitter figure
+integrates.
+
+![11 fC hit at tt](doc/plots/hit.png)
+![TIA loop gain at tt](doc/plots/loop.png)
+![FOUT noise density at tt](doc/plots/noise.png)
+
+## 7. Layout of the project
 
 | Path | Content |
 |---|---|
@@ -126,4 +138,4 @@ Supply power is specified at tt. The power bench was also run at every corner
 | `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`) |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |
 | `tests/` | unit tests of the measurements |
-| `doc/` | design review results and notes on design failures |
+| `doc/` | design review results, notes on design failures, and the plots |
