@@ -15,7 +15,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := tia follower
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout layout-plots test typical power-corners offset-300 crossings plots clean
+.PHONY: all netlists layout layout-plots test typical power-corners offset-300 crossings model-sweep plots clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := hit jitter power standby wake offset loop startup mode linearity
@@ -82,10 +82,21 @@ crossings: netlists layout
 	signoff sim signoff/crossings/crossings.toml hit loop headroom power startup mode \
 	    --corner $(CROSSINGS) --out build/crossings
 
-# Datasheet curves, committed in doc/plots
-plots: netlists
-	signoff sim signoff/channel.toml hit jitter loop --corner tt --out build/plots || \
-	    echo "rows missed at tt are listed above; the curves are drawn from the same runs"
+# The model's jitter and walk from 2 to 40 fC at every corner and mode, beside the hit and jitter
+# benches at 8, 11 and 40 fC, written to doc/model_sweep.rst. Rows missed in these runs are
+# printed and recorded there; the tables are written from the same runs.
+SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot
+model-sweep: netlists layout
+	signoff sim signoff/channel.toml model --corner $(SIGNOFF_CORNERS) --out build/model-sweep || true
+	signoff sim signoff/channel.toml hit jitter --corner $(SIGNOFF_CORNERS) --at charge=8,11,40 \
+	    --out build/model-points || true
+	$(PYTHON) -m lla.model_sweep build/model-sweep build/model-points doc/model_sweep.rst
+
+# Datasheet curves, committed in doc/plots. Rows missed at tt are printed above; the curves are
+# drawn from the same runs.
+plots: netlists layout
+	signoff sim signoff/channel.toml hit jitter --corner tt --at charge=8,11,40 --out build/plots/points || true
+	signoff sim signoff/channel.toml loop model wake --corner tt --out build/plots/blocks || true
 	$(PYTHON) -m lla.plots build/plots doc/plots
 
 # Pictures of the drawn blocks, committed in doc/plots; klayout's module is in PYTHON_EXE

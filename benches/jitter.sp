@@ -5,14 +5,15 @@ jitter: FOUT noise from .noise over the slope at the threshold
 .include fixture.spice
 .options sparse
 
-.param speed=1 vth_level=0.3 t_pulse=0.5n
+* charge in fC, 15 uA peak at 11 fC with the same 455 ps / 1.01 ns shape
+.param speed=1 vth_level=0.3 t_pulse=0.5n charge=11
 
 vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
 vdac   vth_dac     0 {vth_level}
-isensor sensor_in 0 DC 0 AC 1 PULSE(0 15u {t_pulse} 455p 1010p 1p 1)
+isensor sensor_in 0 DC 0 AC 1 PULSE(0 {15u*charge/11} {t_pulse} 455p 1010p 1p 1)
 vsense  in        sensor_in 0
 
 xdut vdda 0 in en speed vth hit channel

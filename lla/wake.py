@@ -9,12 +9,11 @@ plain deck are driven from here rather than from one ngspice control block.
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import rules
+from .spice import deck_body, simulate
 from .waveform import MeasureError, column, pulse_starts, read_table, supply
 
 PERIOD      = 25e-9
@@ -25,21 +24,6 @@ TOLERANCE   = {0: 60e-12, 1: 30e-12}     # the mode's jitter limit
 SETTLED     = 12                         # pulses in the settled run
 GRID_STEP   = 10e-12
 GRID_SPAN   = 2.0e-9                     # from each pulse start, over the HIT edge
-
-
-def deck_body(path):
-    """The deck less its title line and .end, with its includes made absolute, to follow the sign-off header."""
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise MeasureError(f"no deck at {path}")
-    lines = []
-    for line in path.read_text().splitlines()[1:]:
-        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
-        if match and not Path(match[1]).is_absolute():
-            line = f'.include "{(path.parent / match[1]).resolve()}"'
-        if line.strip().lower() != ".end":
-            lines.append(line)
-    return "\n".join(lines)
 
 
 def step_grid(first, period, span=GRID_SPAN, step=GRID_STEP):
@@ -56,17 +40,9 @@ def step_grid(first, period, span=GRID_SPAN, step=GRID_STEP):
 
 
 def run(folder, name, body, header, netlist, parameters):
-    deck = folder / f"{name}.sp"
     overrides = "\n".join(f".param {key}={value}" for key, value in parameters.items())
     grid = step_grid(parameters["en_at"] + parameters["first_pulse"], parameters["period"])
-    deck.write_text(f"* wake bench, {name} run\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n{overrides}\n{grid}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode or problems:
-        raise MeasureError(f"ngspice failed in the {name} run: {(problems or ['exit code %d' % done.returncode])[0].strip()}")
+    simulate(folder, name, f"wake bench, {name} run", header, netlist, body, f"{overrides}\n{grid}")
     table_path = folder / "wake.txt"
     if not table_path.exists():
         raise MeasureError(f"the {name} run wrote no wake.txt")

@@ -1,0 +1,64 @@
+model_disc: discriminator offset and delay against overdrive, fed through the follower
+* ============================================================================
+* model_disc.sp    Discriminator offset and delay, FOUT from the real follower
+* ============================================================================
+* Run by lla.model_bench, which writes model_pulses.spice into the run folder: the source
+* vtout, TOUT pulses of the channel model at several charges, resting at tout_rest, 125 ns long.
+.include ../netlist/channel.spice
+.include drivers.spice
+.include model_pulses.spice
+
+.param speed=1 vth_level=0.3
+
+vdda   vdda        0 {vdd}
+vddb   vddb        0 {vdd}
+ven    en_drive    0 {vdd}
+vspeed speed_drive 0 {speed*vdd}
+vdac   vth_dac     0 {vth_level}
+
+* TOUT through about the TIA's output resistance in the band (70 to 400 Ohm)
+xr_tia tout_drive tout sky130_fd_pr__res_generic_po w=1 l=2
+
+xwake     vdda 0 en speed sleep arm                              wake
+xbias     vdda 0 sleep speed vbp_tia vbp_tia4 vcas vbn vbp       bias
+xfollower vdda 0 tout fout vbn                                   follower
+xdisc     vdda 0 fout vth vbp vbn arm hit                        disc
+
+* Wire estimates of the channel
+cw_fout fout 0 10f
+cw_vbn  vbn  0 20f
+cw_vbp  vbp  0 15f
+cw_arm  arm  0 10f
+cw_vth  vth  0 10f
+
+.control
+save v(hit) v(vth) v(fout) v(tout_drive)
+set wr_singlescale
+set wr_vecnames
+
+* Offset: VTH swept 8 mV either side of the FOUT rest level, in 0.2 mV steps
+op
+let fout_rest = v(fout)
+let low = fout_rest - 0.008
+let high = fout_rest + 0.008
+let vth_set = fout_rest + 0.02
+set vth_value = $&vth_set
+print fout_rest
+dc vdac $&low $&high 0.2m
+let hit_out = v(hit)
+let vth_in = v(vth)
+let fout = v(fout)
+wrdata model_offset.txt vth_in hit_out fout
+
+* Delay: the pulse train with VTH 20 mV above the rest level. The source has a point
+* every 10 ps over each edge and peak, and each point is a breakpoint of the run
+alterparam vth_level = $vth_value
+reset
+tran 10p 125n
+let hit_out = v(hit)
+let fout = v(fout)
+let vth_in = v(vth)
+let tout = v(tout_drive)
+wrdata model_disc.txt hit_out fout vth_in tout
+.endc
+.end

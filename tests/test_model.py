@@ -1,0 +1,298 @@
+# ============================================================================
+# test_model.py    Channel model, its fits and the model bench's measurements
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+from conftest import VDD, logic_wave, triangle_train, write_table
+
+from lla import model_bench, model_sweep
+from lla.model import FALL, PEAK_CURRENT, REFERENCE_CHARGE, RISE, Channel, sensor_current, sensor_spectrum
+from lla.model_fit import fit_delay, fit_one_pole, fit_two_pole
+from lla.spice import printed
+from lla.waveform import MeasureError
+
+FREQUENCY = np.logspace(6, np.log10(20e9), 200)
+CASES = Path(__file__).parent / "cases"
+
+
+def two_real_poles(f1, f2, r_t=5e3, a_f=0.8, f_f=3e9):
+    """A channel whose TIA has real poles at f1 and f2: w0 = sqrt(w1 w2), Q = sqrt(w1 w2) / (w1 + w2)."""
+    return Channel(r_t, np.sqrt(f1 * f2), np.sqrt(f1 * f2) / (f1 + f2), a_f, f_f)
+
+
+def convolved_peak(f1, f2, f_f, r_t=5e3, a_f=0.8, charge=REFERENCE_CHARGE):
+    """Peak of the triangle through three real poles, by direct convolution with the impulse response."""
+    step = 0.5e-12
+    time = np.arange(0, 8e-9, step)
+    poles = 2 * np.pi * np.array([f1, f2, f_f])
+    # Partial fractions of r_t a_f p1 p2 p3 / ((s + p1)(s + p2)(s + p3))
+    impulse = sum(np.exp(-pole * time) / np.prod([other - pole for other in poles if other != pole]) for pole in poles)
+    impulse *= r_t * a_f * np.prod(poles)
+    return (np.convolve(sensor_current(time, charge), impulse)[:len(time)] * step).max()
+
+
+# ----------------------------------------------------------------------------
+# Sensor pulse
+# ----------------------------------------------------------------------------
+
+def test_the_sensor_triangle_holds_its_charge_and_shape():
+    time = np.arange(0, 3e-9, 1e-13)
+    current = sensor_current(time, REFERENCE_CHARGE)
+    assert np.trapezoid(current, time) == pytest.approx(REFERENCE_CHARGE, rel=1e-3)
+    assert current.max() == pytest.approx(PEAK_CURRENT, rel=1e-3)
+    assert time[current.argmax()] == pytest.approx(RISE, abs=1e-12)
+    assert current[time > RISE + FALL + 1e-12].max() == 0
+    assert np.trapezoid(sensor_current(time, 40e-15), time) == pytest.approx(40e-15, rel=1e-3)
+
+
+def test_the_sensor_spectrum_is_the_transform_of_the_triangle():
+    time = np.arange(0, 3e-9, 1e-13)
+    current = sensor_current(time, REFERENCE_CHARGE)
+    assert abs(sensor_spectrum(1e3)) == pytest.approx(REFERENCE_CHARGE, rel=1e-4)
+    for frequency in (2e8, 7e8, 1.5e9):
+        direct = np.trapezoid(current * np.exp(-2j * np.pi * frequency * time), time)
+        assert sensor_spectrum(frequency) == pytest.approx(direct, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Waveform and peak
+# ----------------------------------------------------------------------------
+
+def test_with_poles_far_above_the_pulse_fout_is_the_current_times_the_gain():
+    channel = Channel(5e3, 200e9, 0.5, 0.8, 1e12)
+    assert channel.peak(REFERENCE_CHARGE) == pytest.approx(5e3 * 0.8 * PEAK_CURRENT, rel=2e-3)
+    assert channel.peak(22e-15) == pytest.approx(2 * channel.peak(REFERENCE_CHARGE), rel=1e-6)
+
+
+@pytest.mark.parametrize("f1, f2, f_f", [(400e6, 1.6e9, 3e9), (700e6, 900e6, 1.2e9)])
+def test_the_peak_is_that_of_the_triangle_through_the_poles(f1, f2, f_f):
+    channel = two_real_poles(f1, f2, f_f=f_f)
+    expected = convolved_peak(f1, f2, f_f)
+    assert channel.peak(REFERENCE_CHARGE) == pytest.approx(expected, rel=3e-3)
+    # A pole a factor of 2 off, or the follower's pole in the TIA's place, misses by far more
+    assert two_real_poles(f1 / 2, f2, f_f=f_f).peak(REFERENCE_CHARGE) < 0.9 * expected
+    swapped = Channel(5e3, f_f, channel.q, 0.8, channel.f0)
+    assert abs(swapped.peak(REFERENCE_CHARGE) / expected - 1) > 0.03
+
+
+def test_the_tia_alone_lacks_only_the_follower():
+    channel = Channel(5e3, 900e6, 0.6, 0.8, 1e12)
+    _, tout = channel.tout_pulse(REFERENCE_CHARGE)
+    assert channel.peak(REFERENCE_CHARGE) == pytest.approx(0.8 * tout.max(), rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Jitter, arrival, smallest charge
+# ----------------------------------------------------------------------------
+
+def flat_noise(channel, density, top=1e10):
+    channel.noise_frequency = np.linspace(0, top, 1001)
+    channel.noise_density = np.full(1001, density)
+    return channel
+
+
+def test_jitter_is_the_noise_over_the_slope_at_vth():
+    # FOUT follows the current: 75 mV in 455 ps at 11 fC, so the slope at 20 mV is 0.165 mV/ps
+    channel = flat_noise(Channel(5e3, 500e9, 0.5, 1.0, 5e12, baseline=0.2), 10e-9)
+    assert channel.noise() == pytest.approx(1e-3, rel=1e-6)
+    slope = 5e3 * PEAK_CURRENT / RISE
+    assert channel.jitter(REFERENCE_CHARGE) == pytest.approx(1e-3 / slope, rel=0.01)
+    assert channel.jitter(2 * REFERENCE_CHARGE) == pytest.approx(0.5e-3 / slope, rel=0.01)
+
+
+def test_the_arrival_is_the_crossing_of_the_firing_level_plus_the_delay():
+    channel = flat_noise(Channel(5e3, 500e9, 0.5, 1.0, 5e12, baseline=0.2, delay=(300e-12, 100e-12 * 1e-3, 1.0)), 1e-9)
+    ramp = 5e3 * PEAK_CURRENT / RISE
+    # No offset: crosses 20 mV at 121 ps; overdrive 55 mV adds 300 ps + 100 ps/55
+    assert channel.arrival(REFERENCE_CHARGE) == pytest.approx(20e-3 / ramp + 300e-12 + 100e-12 / 55, abs=2e-12)
+    # A positive offset fires early, at 15 mV, with 60 mV of overdrive
+    channel.offset = 5e-3
+    assert channel.arrival(REFERENCE_CHARGE) == pytest.approx(15e-3 / ramp + 300e-12 + 100e-12 / 60, abs=2e-12)
+    # Jitter stays at VTH, where the rows define it
+    assert channel.jitter(REFERENCE_CHARGE) == pytest.approx(channel.noise() / ramp, rel=0.01)
+
+
+def test_below_the_smallest_charge_no_hit_comes():
+    channel = flat_noise(Channel(5e3, 500e9, 0.5, 1.0, 5e12, baseline=0.2, offset=-5e-3), 1e-9)
+    # 25 mV of 75 mV at 11 fC
+    assert channel.min_charge() == pytest.approx(REFERENCE_CHARGE / 3, rel=2e-3)
+    assert channel.arrival(3.5e-15) is None and channel.jitter(3.5e-15) is None
+    assert channel.arrival(3.8e-15) is not None
+
+
+def test_the_model_without_a_noise_density_fails():
+    with pytest.raises(MeasureError):
+        Channel(5e3, 1e9, 0.6, 0.8, 3e9).noise()
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("f0, q", [(900e6, 0.58), (470e6, 1.0), (600e6, 0.35)])
+def test_the_two_pole_fit_recovers_the_tia(f0, q):
+    truth = Channel(4.87e3, f0, q, 1, 1e12)
+    (r_t, fitted_f0, fitted_q), error = fit_two_pole(FREQUENCY, truth.transimpedance(FREQUENCY))
+    assert (r_t, fitted_f0, fitted_q) == pytest.approx((4.87e3, f0, q), rel=1e-4)
+    assert error < 1e-4
+
+
+def test_the_one_pole_fit_recovers_the_follower():
+    truth = Channel(1, 1e9, 0.5, 0.83, 2.7e9)
+    (a_f, f_f), error = fit_one_pole(FREQUENCY, truth.follower(FREQUENCY))
+    assert (a_f, f_f) == pytest.approx((0.83, 2.7e9), rel=1e-4)
+    assert error < 1e-4
+
+
+def test_a_fit_of_a_response_with_a_zero_or_a_short_band_fails():
+    response = Channel(5e3, 1e9, 0.6, 1, 1e12).transimpedance(FREQUENCY)
+    response[50] = 0
+    with pytest.raises(MeasureError):
+        fit_two_pole(FREQUENCY, response)
+    with pytest.raises(MeasureError):
+        fit_two_pole(FREQUENCY[:20], response[:20])
+    with pytest.raises(MeasureError):
+        fit_one_pole(FREQUENCY, response[:-1])
+
+
+def test_the_delay_fit_recovers_its_law():
+    overdrive = np.array([2, 5, 9, 14, 27, 49, 85, 157]) * 1e-3
+    delay = 270e-12 + 320e-12 * (overdrive / 1e-3) ** -0.23
+    (t0, k, n), worst = fit_delay(overdrive, delay)
+    assert t0 == pytest.approx(270e-12, rel=1e-3)
+    assert k * 1e-3 ** -n == pytest.approx(320e-12, rel=1e-3)
+    assert n == pytest.approx(0.23, rel=1e-3)
+    assert worst < 0.01e-12
+    with pytest.raises(MeasureError):
+        fit_delay(overdrive[:3], delay[:3])
+    with pytest.raises(MeasureError):
+        fit_delay(-overdrive, delay)
+
+
+# ----------------------------------------------------------------------------
+# The model bench's measurements on synthetic tables
+# ----------------------------------------------------------------------------
+
+def write_discriminator(folder, offset, delays, level_shift=0.0):
+    """An offset sweep that flips at rest + offset, and a train whose HIT rises delays after FOUT crosses VTH - offset."""
+    rest, vth = 0.2, 0.22
+    sweep = np.linspace(rest - 8e-3, rest + 8e-3, 81)
+    write_table(folder / "model_offset.txt", {"v-sweep": sweep, "vth_in": sweep,
+                                              "hit_out": VDD * (sweep < rest + offset), "fout": np.full(81, rest)})
+    time = np.arange(0, model_bench.TRAIN_STOP, 10e-12)
+    starts = [model_bench.TRAIN_FIRST + index * model_bench.TRAIN_PERIOD for index in range(len(delays))]
+    peaks = np.linspace(30e-3, 150e-3, len(delays))
+    fout = rest + sum(peak / PEAK_CURRENT * triangle_train(time, [start]) for start, peak in zip(starts, peaks))
+    level = vth - offset + level_shift
+    highs = []
+    for start, peak, delay in zip(starts, peaks, delays):
+        crossing = start + (level - rest) / peak * RISE
+        highs.append((crossing + delay, start + 5e-9))
+    write_table(folder / "model_disc.txt", {"time": time, "hit_out": logic_wave(time, highs, edge=20e-12), "fout": fout,
+                                            "vth_in": np.full(len(time), vth), "tout": fout})
+    return rest + peaks - (vth - offset)
+
+
+def test_the_discriminator_offset_and_delays_are_measured(tmp_path):
+    delays = np.linspace(500e-12, 370e-12, len(model_bench.DELAY_CHARGES))
+    overdrives = write_discriminator(tmp_path, 3e-3, delays)
+    offset, measured_overdrives, measured_delays = model_bench.discriminator(tmp_path, VDD)
+    assert offset == pytest.approx(3e-3, abs=0.2e-3)
+    assert measured_overdrives == pytest.approx(list(overdrives), rel=0.015, abs=0.4e-3)   # peaks sampled every 10 ps
+    # HIT's 20 ps edge puts half the supply 10 ps after the start of its rise
+    assert measured_delays == pytest.approx(list(delays + 10e-12), abs=3e-12)
+
+
+def test_a_negative_offset_moves_the_firing_level_up(tmp_path):
+    delays = np.full(len(model_bench.DELAY_CHARGES), 400e-12)
+    write_discriminator(tmp_path, -3e-3, delays)
+    offset, _, measured = model_bench.discriminator(tmp_path, VDD)
+    assert offset == pytest.approx(-3e-3, abs=0.2e-3)
+    assert measured == pytest.approx(list(delays + 10e-12), abs=3e-12)
+
+
+def test_a_missing_or_garbled_discriminator_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.discriminator(tmp_path, VDD)
+    write_discriminator(tmp_path, 0, np.full(len(model_bench.DELAY_CHARGES), 400e-12))
+    (tmp_path / "model_disc.txt").write_text((CASES / "garbled_table.txt").read_text())
+    with pytest.raises(MeasureError):
+        model_bench.discriminator(tmp_path, VDD)
+
+
+def write_channel(folder, arrival, peak=46e-3, rest=0.2, hit=True):
+    time = np.arange(0, 30e-9, 5e-12)
+    sensor = triangle_train(time, [2e-9])
+    fout = rest + peak / PEAK_CURRENT * sensor
+    out = logic_wave(time, [(2e-9 + arrival, 8e-9)], edge=20e-12) if hit else np.zeros_like(time)
+    write_table(folder / "model_channel.txt", {"time": time, "hit_out": out, "fout": fout,
+                                               "vth_in": np.full(len(time), rest + 0.02), "sensor": sensor})
+
+
+def test_the_channel_run_gives_peak_arrival_and_slope(tmp_path):
+    write_channel(tmp_path, 0.9e-9)
+    peak, arrival, slope = model_bench.channel_run(tmp_path, VDD)
+    assert peak == pytest.approx(46e-3, rel=1e-3)
+    assert arrival == pytest.approx(0.91e-9, abs=2e-12)
+    assert slope == pytest.approx(46e-3 / RISE, rel=0.01)
+
+
+def test_a_channel_run_without_hit_or_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.channel_run(tmp_path, VDD)
+    write_channel(tmp_path, 0.9e-9, hit=False)
+    with pytest.raises(MeasureError):
+        model_bench.channel_run(tmp_path, VDD)
+
+
+def test_the_front_end_needs_its_tables_and_printed_rest_levels(tmp_path):
+    log = "tout_rest = 8.0e-01\nfout_rest = 2.2e-01\n"
+    with pytest.raises(MeasureError):
+        model_bench.front_end(tmp_path, log)
+    truth = Channel(4.87e3, 900e6, 0.58, 0.83, 2.7e9)
+    tout, fout = truth.transimpedance(FREQUENCY), truth.transimpedance(FREQUENCY) * truth.follower(FREQUENCY)
+    write_table(tmp_path / "model_ac.txt", {"frequency": FREQUENCY, "tout": tout.real, "tout ": tout.imag,
+                                            "fout": fout.real, "fout ": fout.imag})
+    # wrdata names a complex vector twice; the helper's names are stripped when the table is read
+    text = (tmp_path / "model_ac.txt").read_text().replace("tout ", "tout").replace("fout ", "fout")
+    (tmp_path / "model_ac.txt").write_text(text)
+    write_table(tmp_path / "model_noise.txt", {"frequency": FREQUENCY, "fout_density": np.full(len(FREQUENCY), 10e-9)})
+    channel, tout_rest, _, _ = model_bench.front_end(tmp_path, log)
+    assert (channel.r_t, channel.f0, channel.q, channel.a_f, channel.f_f) == pytest.approx((4.87e3, 900e6, 0.58, 0.83, 2.7e9), rel=1e-3)
+    assert (tout_rest, channel.baseline) == (0.8, 0.22)
+    with pytest.raises(MeasureError):
+        model_bench.front_end(tmp_path, "tout_rest = 8.0e-01\n")
+    with pytest.raises(MeasureError):
+        printed("fout_rest = nan-ish\n", "fout_rest")
+
+
+def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SPEED", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
+    assert "peak_error_pct" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Sweep tables
+# ----------------------------------------------------------------------------
+
+def test_the_sweep_reads_printed_figures_and_fails_on_a_garbled_one(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("note: a line of words\ntia_kohm = 4.87\nmodel_jitter_8fc_ps = 6.57\n")
+    assert model_sweep.figures(log) == {"tia_kohm": 4.87, "model_jitter_8fc_ps": 6.57}
+    log.write_text("tia_kohm = 4.8.7\n")
+    with pytest.raises(MeasureError):
+        model_sweep.figures(log)
+    with pytest.raises(MeasureError):
+        model_sweep.figures(tmp_path / "absent.log")
+
+
+def test_a_pulse_that_fires_below_vth_has_an_arrival_but_no_jitter():
+    # A 5 mV offset fires at 15 mV; 2.6 fC peaks near 17.7 mV, over the firing level and under VTH
+    channel = flat_noise(Channel(5e3, 500e9, 0.5, 1.0, 5e12, baseline=0.2, offset=5e-3, delay=(300e-12, 0, 1)), 1e-9)
+    assert channel.arrival(2.6e-15) is not None
+    assert channel.jitter(2.6e-15) is None
