@@ -15,7 +15,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := tia follower
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout layout-plots test typical power-corners offset-300 crossings model-sweep plots clean
+.PHONY: all netlists layout layout-plots test typical power-corners offset-300 crossings model-sweep plots datasheet clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := hit jitter power standby wake offset loop startup mode linearity
@@ -98,6 +98,10 @@ plots: netlists layout
 	signoff sim signoff/channel.toml hit jitter --corner tt --at charge=8,11,40 --out build/plots/points || true
 	signoff sim signoff/channel.toml loop model wake --corner tt --out build/plots/blocks || true
 	$(PYTHON) -m lla.plots build/plots doc/plots
+
+# Electrical characteristics of the datasheet, from the last whole run of each configuration
+datasheet:
+	$(PYTHON) -m lla.datasheet doc/datasheet_rows.rst $(CONFIGS)
 
 # Pictures of the drawn blocks, committed in doc/plots; klayout's module is in PYTHON_EXE
 layout-plots: layout

@@ -14,8 +14,10 @@
     delay     t_d    =  t_0 + k / V_od^n                             disc delay against overdrive
 
 V_os is the disc's offset as the offset bench gives it: the VTH at which HIT flips with FOUT at
-rest, less the rest level; a positive one fires early. Times are from the start of the sensor pulse. Every parameter comes from a block simulation at
-the same corner and mode (lla.model_bench), never from a constant typed in here.
+rest, less the rest level; a positive one fires early. Times are from the start of the sensor
+pulse. Every parameter comes from a block simulation at the same corner and mode
+(lla.model_bench), never from a constant typed in here; the constants below are the
+specification's sensor pulse and threshold.
 """
 
 from dataclasses import dataclass, field
@@ -95,10 +97,18 @@ class Channel:
     # ------------------------------------------------------------------------
 
     def fout(self, charge, span=SPAN, step=STEP):
-        """FOUT against time from the pulse start, for a charge in coulombs."""
-        time = np.arange(0, span + step / 2, step)
-        _, response, _ = signal.lsim(self.system(), sensor_current(time, charge), time)
-        return time, self.baseline + response
+        """FOUT against time from the pulse start, for a charge in coulombs.
+
+        The channel is linear, so the response to the reference charge is scaled; it is kept
+        for as long as the parameters it was made with.
+        """
+        key = (self.r_t, self.f0, self.q, self.a_f, self.f_f, span, step)
+        if getattr(self, "_unit", (None,))[0] != key:
+            time = np.arange(0, span + step / 2, step)
+            _, response, _ = signal.lsim(self.system(), sensor_current(time, REFERENCE_CHARGE), time)
+            self._unit = (key, time, response)
+        _, time, response = self._unit
+        return time, self.baseline + response * charge / REFERENCE_CHARGE
 
     def tout_pulse(self, charge, span=SPAN, step=STEP):
         """TOUT less its rest level against time from the pulse start: Z_T alone."""

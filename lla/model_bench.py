@@ -25,11 +25,11 @@ from .waveform import MeasureError, column, crossings, pulse_starts, read_table,
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 DELAY_CHARGES = (5, 6, 7, 8, 11, 16, 24, 40)     # fC, pulses of the disc train
-TRAIN_PERIOD = 15e-9
+TRAIN_PERIOD = 12e-9
 TRAIN_FIRST = 5e-9
-TRAIN_STOP = 125e-9                               # the tran of model_disc.sp
+TRAIN_STOP = 101e-9                               # the tran of model_disc.sp
 PWL_STEP = 10e-12                                 # over the edge and peak: every point is a time step
-PWL_FINE = 4e-9
+PWL_FINE = 2.5e-9                                 # past the HIT edge at 5 fC
 PWL_TAIL_STEP = 100e-12                           # over the tail
 TABLE_CHARGES = (2, 4, 8, 11, 20, 40)             # fC, the model's jitter and walk
 CURVE_CHARGES = np.arange(2, 40.5, 0.5)           # fC, model_curve.txt for the datasheet

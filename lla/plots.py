@@ -113,8 +113,10 @@ def charge_plot(run, out):
     lower.set_xlabel("charge (fC)")
     upper.set_xscale("log")
     upper.set_xticks([2, 4, 8, 11, 20, 40], ["2", "4", "8", "11", "20", "40"])
+    upper.set_xticks([], minor=True)
+    upper.set_xlim(2, 42)
     upper.legend(fontsize=7)
-    upper.set_title("Jitter and time walk at tt: model lines, transistor points")
+    upper.set_title("Jitter and time walk at tt: model lines, transistor points\n(no HIT below the left end of each line)", fontsize=10)
     finish(figure, Path(out) / "charge.png")
 
 

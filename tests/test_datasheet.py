@@ -1,0 +1,42 @@
+# ============================================================================
+# test_datasheet.py    Electrical characteristics read from a run's tables
+# ============================================================================
+
+import pytest
+
+from lla import datasheet
+from lla.waveform import MeasureError
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fast-mode supply power | at most 5 | 3.02 | mW | tt speed=1 | 3.02 | 3.02 | met on the schematic |
+"""
+
+
+def test_the_run_table_is_read_by_row(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    row = datasheet.signoff_table(path)["Fast-mode supply power"]
+    assert (row["Worst"], row["Where"], row["Status"]) == ("3.02", "tt speed=1", "met on the schematic")
+
+
+def test_a_missing_or_garbled_run_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.signoff_table(tmp_path / "table.md")
+    (tmp_path / "table.md").write_text(TABLE.replace("| Status |", "| State |"))
+    with pytest.raises(MeasureError):
+        datasheet.signoff_table(tmp_path / "table.md")
+    (tmp_path / "table.md").write_text(TABLE.replace("| 3.02 | mW |", "| 3.02 |"))
+    with pytest.raises(MeasureError):
+        datasheet.signoff_table(tmp_path / "table.md")
+
+
+def test_the_typical_figure_is_the_one_at_tt_by_mode():
+    values = [{"row": "power", "where": "tt speed=1", "value": "3.02"},
+              {"row": "power", "where": "tt speed=0", "value": "1.37"},
+              {"row": "power", "where": "ff_hot speed=1", "value": "4.51"},
+              {"row": "loop", "where": "tt speed=1 temp=85", "value": "52"},
+              {"row": "loop", "where": "tt speed=1 temp=-20", "value": "51"}]
+    assert datasheet.typical(values, "power") == "fast 3.02, slow 1.37"
+    assert datasheet.typical(values, "loop") == "fast 51 to 52"
+    assert datasheet.typical(values, "standby") == "not run at tt"

@@ -27,12 +27,15 @@ alone, and it gives a correct hit within about 150 ns of EN.
 
 ## 1. Results
 
-The table below gives each row of `signoff/channel.toml` as the last whole
-`signoff run signoff/channel.toml` printed it, at tt, ss_cold, ss_hot and
-ff_hot in both modes. In that run the TIA and the follower are extracted from
-their layouts (capacitance only), and the wake, bias and discriminator blocks
-are their schematics with junction areas and estimated wire loads, so every
-figure below has that mixed source. The model is not built yet.
+The table below gives each row of `signoff/channel.toml` as the whole
+`signoff run signoff/channel.toml` of 2026-12-21 printed it, at tt, ss_cold,
+ss_hot and ff_hot in both modes. In that run the TIA and the follower are
+extracted from their layouts (capacitance only), and the wake, bias and
+discriminator blocks are their schematics with junction areas and estimated
+wire loads, so every transistor figure below has that mixed source. The two
+model rows compare the channel model, fitted to block simulations of the same
+run, with that channel. The datasheet, `doc/datasheet.rst`, gives every row
+with its typical figure as well.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -47,16 +50,17 @@ figure below has that mixed source. The model is not built yet.
 | Discriminator offset sigma, 30 samples | 5 mV | 3.57 mV | ss_hot, slow | met |
 | TIA loop phase margin | 45 deg | 50.7 deg | ss_cold, slow, -20 C | met |
 | Start-up current ratio | 0.95 to 1.05 | 0.9998 | tt, fast | met |
-| Model against transistors, follower peak | 10 % | none | | pending, model not built |
+| Model against transistors, follower peak at 11 fC | 10 % | 4.19 % | ss_hot, slow | met (model) |
 | Wake-up, stretch | 200 ns | 150 ns | ss_hot, slow | met |
 | Follower peak linearity to 30 fC, stretch | 5 % | 2.89 % | ss_hot, slow | met |
 | No false hit on a SPEED change (own) | 0 | 0 | every corner | met |
 | Hit after a SPEED change (own) | 0 missed | 0 | every corner | met |
 | Bias block share of FOUT noise power (own, stretch) | 10 % | 34.6 % | ff_hot, fast | missed |
+| TIA transimpedance fitted by the model (own) | 3.75 to 6.25 kOhm | 4.16 kOhm | ff_hot, slow | met (model) |
 | Correct hit on 8 fC (own) | 1 | 1 | every corner, both modes | met |
 | Correct hit on 6 fC (own, stretch) | 1 | 1 | every corner, both modes | met |
 | Correct hits on 8, 11, 20 and 40 fC in one run (own) | 4 | 4 | every corner, both modes | met |
-| Discriminator delay at 11 fC, fast (own) | 400 ps | 550 ps | ss_cold | pending, three attempts recorded |
+| Discriminator delay at 11 fC, fast (own) | 400 ps | 550 ps | ss_cold | missed; out of reach, three attempts recorded |
 | Discriminator delay at 11 fC, slow (own) | 600 ps | 588 ps | ss_cold | met |
 | HIT width less FOUT time over VTH at 11 fC (own, stretch) | -1 to 1 ns | 0.26 ns | ss_hot, fast | met |
 | Follower sink VDS less VDSAT (own) | 50 mV | 69.1 mV | ss_hot, slow | met |
@@ -76,11 +80,24 @@ from the extracted layout. Both ended in SIGNOFF PASS, with the figures below.
 
 Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
-is signed off. The last whole run of the channel ended in SIGNOFF OPEN,
-because the model row has no bench yet and the fast-mode discriminator delay
-is over its budget, and both are listed as pending. The planted faults were
-caught: the start-up device left out of the bias block fails the start_up row,
-and a via left out of the follower's layout fails LVS.
+is signed off. The whole run of the channel ended in SIGNOFF OPEN, because the
+fast-mode discriminator delay is over the project's own 400 ps budget. That
+row is listed as pending and carries the records of three design attempts
+(`doc/attempts/`), which show it out of reach within the slow-mode power
+budget; the specification's jitter rows that it serves are met with a margin
+of four or more. The planted faults were caught: the start-up device left out
+of the bias block fails the start_up row, Rf drawn at half its length in the
+TIA's schematic and layout moves the model's fitted transimpedance to 2.2 to
+3.0 kOhm and fails the tia_transimpedance row, and a via left out of the
+follower's layout fails LVS.
+
+The channel model (`lla/model.py`) predicts the jitter and time walk from 2 to
+40 fC that CI does not simulate. `make model-sweep` writes its tables at every
+corner and mode, beside the transistor points at 8, 11 and 40 fC, to
+`doc/model_sweep.rst`. Its FOUT peak at 11 fC is within 0.04 to 0.80% of the
+transistors in fast mode and 2.0 to 4.2% in slow mode, where the transistors'
+peak grows during the pulse by more than any linear model of their AC response
+gives (`doc/notes/model_fit.rst`).
 
 ## 2. Running it
 
@@ -101,7 +118,9 @@ file and in `doc/crossings.rst`.
 | `make power-corners` | power and standby at every corner |
 | `make offset-300` | offset on 300 seeded samples at the worst corner and mode of the 30-sample row |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make model-sweep` | the channel model's jitter and walk from 2 to 40 fC at every corner and mode, beside the hit and jitter benches at 8, 11 and 40 fC, in `doc/model_sweep.rst` |
 | `make plots` | the datasheet curves at tt |
+| `make datasheet` | the electrical characteristics of `doc/datasheet.rst` from the last whole runs |
 | `make layout-plots` | pictures of the drawn blocks |
 
 ## 3. Tools
@@ -117,7 +136,7 @@ Debian's packages and installs the Python packages of `requirements.txt` into
 | xschem | netlists the leaf schematics (`make`) |
 | Magic | draws the TIA and the follower from their scripts (`make layout`) |
 | SKY130 PDK under `$PDK_ROOT` | device models and generators, standard cells for the bench drivers, xschem symbols |
-| Python 3 with numpy, pytest, matplotlib | bench measurements, their tests and the plots |
+| Python 3 with numpy, scipy, pytest, matplotlib | bench measurements, the channel model and its fits, their tests and the plots |
 | Python with the klayout module (`$PYTHON_EXE`) | pictures of the layouts (`make layout-plots`) |
 
 ## 4. Ports
@@ -170,14 +189,18 @@ gives the figures.
 
 ## 7. Curves
 
-The curves below come from the hit, jitter and loop benches at tt, with the
-TIA and the follower extracted (`make plots`, which writes them to
-`doc/plots`). The first shows
-FOUT and HIT for an 11 fC hit in both modes, the second the TIA loop gain with
-its phase margins, and the third the FOUT noise density that the jitter figure
-integrates.
+The curves below come from `make plots`, which runs the hit and jitter benches
+at 8, 11 and 40 fC and the loop, model and wake benches at tt, with the TIA and
+the follower extracted, and writes them to `doc/plots`. The first shows FOUT
+and HIT for an 11 fC hit in both modes, on 10 ps steps over the pulse. The
+second gives jitter and time walk against charge, as the channel model's lines
+and the transistor points of the jitter and hit benches. The third is the
+wake-up from EN, the fourth the TIA loop gain with its phase margins, and the
+fifth the FOUT noise density that the jitter figure integrates.
 
 ![11 fC hit at tt](doc/plots/hit.png)
+![Jitter and walk against charge at tt](doc/plots/charge.png)
+![Wake-up from EN at tt](doc/plots/wake.png)
 ![TIA loop gain at tt](doc/plots/loop.png)
 ![FOUT noise density at tt](doc/plots/noise.png)
 
@@ -210,7 +233,7 @@ The table gives the size of each block as signoff extracted it.
 | `layout/` | Magic scripts of the drawn blocks: tia, follower |
 | `netlist/channel.spice` | upper level, with the wire estimates between blocks |
 | `benches/` | one ngspice deck a bench, and the shared fixture |
-| `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`), the plots and the layout pictures |
+| `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`), the channel model (`lla.model`, its fits and its bench `lla.model_bench`), the plots, the datasheet table and the layout pictures |
 | `signoff/` | sign-off configurations of the channel and the drawn blocks, the locked rows and the pending list; `signoff/crossings/` holds the crossings, outside CI |
 | `tests/` | unit tests of the measurements, written test cases and the planted faults |
-| `doc/` | design review results, the crossings, notes on design failures, and the plots |
+| `doc/` | the datasheet, design review results, the crossings, the model sweep, notes on design failures, and the plots |
