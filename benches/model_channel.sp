@@ -27,8 +27,8 @@ let vth_set = baseline + 0.02
 alterparam vth_level = $&vth_set
 reset
 
-* 10 ps steps throughout: the run is 30 ns
-tran 10p 30n 0 10p
+* 10 ps steps throughout: the run is 12 ns, past the HIT edge and FOUT's peak
+tran 10p 12n 0 10p
 let hit_out = v(hit)
 let fout = v(xdut.xopen.fout)
 let vth_in = v(vth)

@@ -3,7 +3,7 @@ model_disc: discriminator offset and delay against overdrive, fed through the fo
 * model_disc.sp    Discriminator offset and delay, FOUT from the real follower
 * ============================================================================
 * Run by lla.model_bench, which writes model_pulses.spice into the run folder: the source
-* vtout, TOUT pulses of the channel model at several charges, resting at tout_rest, 101 ns long.
+* vtout, TOUT pulses of the channel model at several charges, resting at tout_rest, 77 ns long.
 .include ../netlist/channel.spice
 .include drivers.spice
 .include model_pulses.spice
@@ -54,7 +54,7 @@ wrdata model_offset.txt vth_in hit_out fout
 * every 10 ps over each edge and peak, and each point is a breakpoint of the run
 alterparam vth_level = $vth_value
 reset
-tran 10p 101n
+tran 10p 77n
 let hit_out = v(hit)
 let fout = v(fout)
 let vth_in = v(vth)

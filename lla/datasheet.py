@@ -24,7 +24,7 @@ SOURCES = {
     "tia": "extracted",
     "follower": "extracted",
 }
-MODEL_SOURCE = "model, against the channel as above"
+MODEL_SOURCE = "channel model, from block simulations of the same run"
 
 
 def rows_of(config):
@@ -102,8 +102,9 @@ def rows(config):
         entry = table[about]
         source = MODEL_SOURCE if spec["figure"].startswith("model.") else SOURCES[name]
         worst = f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "none"
-        out.append([about + (" (stretch)" if spec.get("stretch") else ""), entry["Limit"], entry["Unit"], worst,
-                    typical(values, spec["name"]), source, entry["Status"]])
+        stretch = " (stretch)" if spec.get("stretch") and "stretch" not in about else ""
+        status = entry["Status"] + ("; out of reach, three attempts recorded" if spec.get("out_of_reach") else "")
+        out.append([about + stretch, entry["Limit"], entry["Unit"], worst, typical(values, spec["name"]), source, status])
     return out
 
 

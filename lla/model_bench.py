@@ -24,10 +24,10 @@ from .spice import deck_body, printed, simulate
 from .waveform import MeasureError, column, crossings, pulse_starts, read_table, supply, value_at, window
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-DELAY_CHARGES = (5, 6, 7, 8, 11, 16, 24, 40)     # fC, pulses of the disc train
+DELAY_CHARGES = (5, 6, 8, 11, 20, 40)            # fC, pulses of the disc train
 TRAIN_PERIOD = 12e-9
 TRAIN_FIRST = 5e-9
-TRAIN_STOP = 101e-9                               # the tran of model_disc.sp
+TRAIN_STOP = 77e-9                                # the tran of model_disc.sp
 PWL_STEP = 10e-12                                 # over the edge and peak: every point is a time step
 PWL_FINE = 2.5e-9                                 # past the HIT edge at 5 fC
 PWL_TAIL_STEP = 100e-12                           # over the tail

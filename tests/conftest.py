@@ -2,11 +2,16 @@
 # conftest.py    Shared builders of synthetic bench waveforms
 # ============================================================================
 
+import os
 import sys
 from pathlib import Path
 
-import numpy as np
-import pytest
+# One thread for numpy and scipy, set before they load: on a machine busy with simulations,
+# their thread pool waits far longer than it gains
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 

@@ -296,3 +296,17 @@ def test_a_pulse_that_fires_below_vth_has_an_arrival_but_no_jitter():
     channel = flat_noise(Channel(5e3, 500e9, 0.5, 1.0, 5e12, baseline=0.2, offset=5e-3, delay=(300e-12, 0, 1)), 1e-9)
     assert channel.arrival(2.6e-15) is not None
     assert channel.jitter(2.6e-15) is None
+
+
+def test_the_tout_source_holds_each_pulse_of_the_train_in_rising_time():
+    channel = Channel(5e3, 900e6, 0.58, 0.83, 2.7e9)
+    line = model_bench.pulse_source(channel, 0.8)
+    points = [word for row in line.splitlines() if row.startswith("+") for word in row[1:].replace(")", " ").split()]
+    times, values = np.array(points[0::2], float), np.array(points[1::2], float)
+    assert np.all(np.diff(times) > 0) and times[-1] <= model_bench.TRAIN_STOP
+    assert values[0] == 0.8 and values[-1] == 0.8
+    _, tout = channel.tout_pulse(40e-15, step=model_bench.PWL_STEP)
+    last = model_bench.TRAIN_FIRST + (len(model_bench.DELAY_CHARGES) - 1) * model_bench.TRAIN_PERIOD
+    inside = (times >= last) & (times < last + model_bench.PWL_FINE)
+    assert values[inside].max() == pytest.approx(0.8 + tout.max(), abs=2e-6)
+    assert np.diff(times[inside]).max() == pytest.approx(model_bench.PWL_STEP, rel=1e-3)

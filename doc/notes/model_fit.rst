@@ -13,7 +13,7 @@ model bench at tt or ff_hot with the TIA and follower extracted:
    point (k and n unchanged, a worst error of 1.3 to 3.9 ns), and the model's
    arrival at 11 fC was 480 ps late. Cause: parameters 12 orders of magnitude
    apart. Fix: the fit is made in picoseconds and millivolts, with t_0 held
-   at zero or above; it now fits the measured delays within 0.5 to 14 ps.
+   at zero or above; it now fits the measured delays within 0.2 to 7.4 ps.
 
 2. **Offset of the wrong sign.** The model first fired at VTH plus the offset
    bench's offset, whose sign is the flip point less the baseline, so a
@@ -48,5 +48,5 @@ excess is dynamic: at the slow-mode currents the charging currents of the
 TIA's and follower's nodes on the pulse edge are a sizeable part of their
 bias currents, and the small-signal gain grows during the pulse. A linear
 model of any order fitted to the AC stays 2 to 4% below the transistors in
-slow mode, and predicts jitter 6 to 12% high and walk 6 to 14% high there
-(model sweep), which errs on the safe side for both rows.
+slow mode, and there predicts the jitter at 8 and 11 fC 7 to 12% high and the
+walk 6 to 16% high (model sweep), which errs on the safe side for both.
