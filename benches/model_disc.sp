@@ -3,7 +3,7 @@ model_disc: discriminator offset and delay against overdrive, fed through the fo
 * model_disc.sp    Discriminator offset and delay, FOUT from the real follower
 * ============================================================================
 * Run by lla.model_bench, which writes model_pulses.spice into the run folder: the source
-* vtout, TOUT pulses of the channel model at several charges, resting at tout_rest, 77 ns long.
+* vtout, TOUT pulses of the channel model at 8 to 140 mV over VTH, resting at tout_rest, 77 ns long.
 .include ../netlist/channel.spice
 .include drivers.spice
 .include model_pulses.spice

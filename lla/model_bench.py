@@ -6,7 +6,7 @@
 At the corner and mode that signoff sets:
   1. model_ac.sp     AC and .noise of the TIA and follower in the channel: Z_T, A_F, noise density
   2. model_disc.sp   the discriminator behind the real follower, fed the model's TOUT pulses at
-                     several charges: its offset (DC sweep of VTH) and its delay against overdrive
+                     8 to 140 mV over VTH: its offset (DC sweep of VTH) and its delay against overdrive
   3. model_channel.sp the whole channel at 11 fC, against the model's FOUT peak, arrival and jitter
 and prints the fitted parameters, the comparison, and the model's jitter and walk over charge.
 """
@@ -24,12 +24,12 @@ from .spice import deck_body, printed, simulate
 from .waveform import MeasureError, column, crossings, pulse_starts, read_table, supply, value_at, window
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-DELAY_CHARGES = (5, 6, 8, 11, 20, 40)            # fC, pulses of the disc train
+TRAIN_OVERDRIVES = (8, 14, 25, 45, 80, 140)      # mV over VTH by the model's gain, as 8 to 40 fC give at tt
 TRAIN_PERIOD = 12e-9
 TRAIN_FIRST = 5e-9
 TRAIN_STOP = 77e-9                                # the tran of model_disc.sp
 PWL_STEP = 10e-12                                 # over the edge and peak: every point is a time step
-PWL_FINE = 2.5e-9                                 # past the HIT edge at 5 fC
+PWL_FINE = 2.5e-9                                 # past the HIT edge of the smallest pulse
 PWL_TAIL_STEP = 100e-12                           # over the tail
 TABLE_CHARGES = (2, 4, 8, 11, 20, 40)             # fC, the model's jitter and walk
 CURVE_CHARGES = np.arange(2, 40.5, 0.5)           # fC, model_curve.txt for the datasheet
@@ -57,19 +57,30 @@ def front_end(folder, log):
     return channel, printed(log, "tout_rest"), tia_error, follower_error
 
 
+def train_charges(channel):
+    """Charges whose FOUT peaks, by the model's gain, stand TRAIN_OVERDRIVES over VTH.
+
+    The train follows the gain of the corner, and of a faulty TIA, so that its pulses span the
+    disc's overdrives wherever the front end puts them.
+    """
+    return [REFERENCE_CHARGE * (THRESHOLD + overdrive * 1e-3) / channel.peak(REFERENCE_CHARGE) for overdrive in TRAIN_OVERDRIVES]
+
+
 def pulse_source(channel, tout_rest):
     """The vtout source of model_disc.sp: the model's TOUT pulse at each charge of the train."""
     times, values = [0.0], [tout_rest]
-    for index, charge in enumerate(DELAY_CHARGES):
+    charges = train_charges(channel)
+    for index, charge in enumerate(charges):
         start = TRAIN_FIRST + index * TRAIN_PERIOD
-        time, pulse = channel.tout_pulse(charge * 1e-15, span=TRAIN_PERIOD - 1e-9, step=PWL_STEP)
+        time, pulse = channel.tout_pulse(charge, span=TRAIN_PERIOD - 1e-9, step=PWL_STEP)
         keep = (time <= PWL_FINE) | (np.round(time / PWL_TAIL_STEP, 6) % 1 == 0)
         times += list(start + time[keep]) + [start + TRAIN_PERIOD - 0.5e-9]
         values += list(tout_rest + pulse[keep]) + [tout_rest]
     if times[-1] > TRAIN_STOP:
         raise MeasureError("the pulse train is longer than the run of model_disc.sp")
     points = "\n".join(f"+ {time:.6e} {value:.6f}" for time, value in zip(times, values))
-    return f"* TOUT pulses of the channel model at {', '.join(map(str, DELAY_CHARGES))} fC, written by lla.model_bench\nvtout tout_drive 0 PWL(\n{points} )\n"
+    listed = ", ".join(f"{charge * 1e15:.3g}" for charge in charges)
+    return f"* TOUT pulses of the channel model at {listed} fC, written by lla.model_bench\nvtout tout_drive 0 PWL(\n{points} )\n"
 
 
 def discriminator(folder, vdd):
@@ -86,7 +97,7 @@ def discriminator(folder, vdd):
     time, hit, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
     level = float(np.median(column(table, "vth_in"))) - offset
     overdrives, delays = [], []
-    for index in range(len(DELAY_CHARGES)):
+    for index in range(len(TRAIN_OVERDRIVES)):
         start = TRAIN_FIRST + index * TRAIN_PERIOD
         _, pulse = window(time, fout, start, start + TRAIN_PERIOD - 1e-9)
         edge = [t for t in crossings(time, fout, level, "rise") if start <= t <= start + TRAIN_PERIOD]

@@ -197,7 +197,7 @@ def write_discriminator(folder, offset, delays, level_shift=0.0):
 
 
 def test_the_discriminator_offset_and_delays_are_measured(tmp_path):
-    delays = np.linspace(500e-12, 370e-12, len(model_bench.DELAY_CHARGES))
+    delays = np.linspace(500e-12, 370e-12, len(model_bench.TRAIN_OVERDRIVES))
     overdrives = write_discriminator(tmp_path, 3e-3, delays)
     offset, measured_overdrives, measured_delays = model_bench.discriminator(tmp_path, VDD)
     assert offset == pytest.approx(3e-3, abs=0.2e-3)
@@ -207,7 +207,7 @@ def test_the_discriminator_offset_and_delays_are_measured(tmp_path):
 
 
 def test_a_negative_offset_moves_the_firing_level_up(tmp_path):
-    delays = np.full(len(model_bench.DELAY_CHARGES), 400e-12)
+    delays = np.full(len(model_bench.TRAIN_OVERDRIVES), 400e-12)
     write_discriminator(tmp_path, -3e-3, delays)
     offset, _, measured = model_bench.discriminator(tmp_path, VDD)
     assert offset == pytest.approx(-3e-3, abs=0.2e-3)
@@ -217,7 +217,7 @@ def test_a_negative_offset_moves_the_firing_level_up(tmp_path):
 def test_a_missing_or_garbled_discriminator_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.discriminator(tmp_path, VDD)
-    write_discriminator(tmp_path, 0, np.full(len(model_bench.DELAY_CHARGES), 400e-12))
+    write_discriminator(tmp_path, 0, np.full(len(model_bench.TRAIN_OVERDRIVES), 400e-12))
     (tmp_path / "model_disc.txt").write_text((CASES / "garbled_table.txt").read_text())
     with pytest.raises(MeasureError):
         model_bench.discriminator(tmp_path, VDD)
@@ -305,8 +305,11 @@ def test_the_tout_source_holds_each_pulse_of_the_train_in_rising_time():
     times, values = np.array(points[0::2], float), np.array(points[1::2], float)
     assert np.all(np.diff(times) > 0) and times[-1] <= model_bench.TRAIN_STOP
     assert values[0] == 0.8 and values[-1] == 0.8
-    _, tout = channel.tout_pulse(40e-15, step=model_bench.PWL_STEP)
-    last = model_bench.TRAIN_FIRST + (len(model_bench.DELAY_CHARGES) - 1) * model_bench.TRAIN_PERIOD
+    charges = model_bench.train_charges(channel)
+    # The pulses stand 8 to 140 mV over the 20 mV of VTH by the model's own gain
+    assert [channel.peak(charge) for charge in charges] == pytest.approx([0.028, 0.034, 0.045, 0.065, 0.1, 0.16], rel=1e-6)
+    _, tout = channel.tout_pulse(charges[-1], step=model_bench.PWL_STEP)
+    last = model_bench.TRAIN_FIRST + (len(model_bench.TRAIN_OVERDRIVES) - 1) * model_bench.TRAIN_PERIOD
     inside = (times >= last) & (times < last + model_bench.PWL_FINE)
     assert values[inside].max() == pytest.approx(0.8 + tout.max(), abs=2e-6)
     assert np.diff(times[inside]).max() == pytest.approx(model_bench.PWL_STEP, rel=1e-3)
