@@ -11,7 +11,6 @@ At the corner and mode that signoff sets:
 and prints the fitted parameters, the comparison, and the model's jitter and walk over charge.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -20,8 +19,8 @@ import numpy as np
 from . import rules
 from .model import REFERENCE_CHARGE, THRESHOLD, Channel
 from .model_fit import fit_delay, fit_one_pole, fit_two_pole
-from .spice import deck_body, printed, simulate
-from .waveform import MeasureError, column, crossings, pulse_starts, read_table, supply, value_at, window
+from .spice import deck_body, printed, signoff_run, simulate
+from .waveform import MeasureError, column, crossings, one_pulse, read_table, value_at, window
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 TRAIN_OVERDRIVES = (8, 14, 25, 45, 80, 140)      # mV over VTH by the model's gain, as 8 to 40 fC give at tt
@@ -112,10 +111,7 @@ def channel_run(folder, vdd):
     """FOUT peak over its rest level, HIT arrival and the slope at VTH of the one 11 fC pulse."""
     table = read_table(folder / "model_channel.txt")
     time, fout, hit = column(table, "time"), column(table, "fout"), column(table, "hit_out")
-    starts = pulse_starts(time, column(table, "sensor"))
-    if len(starts) != 1:
-        raise MeasureError(f"the channel run holds {len(starts)} pulses, not one")
-    start = starts[0]
+    start = one_pulse(time, column(table, "sensor"), "the channel run")
     baseline, threshold = value_at(time, fout, start), value_at(time, column(table, "vth_in"), start)
     _, pulse = window(time, fout, start, start + 6e-9)
     slope, _ = rules.slope_at(time, fout, threshold, start)
@@ -140,18 +136,13 @@ def write_curve(path, channel, latest):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    environment = os.environ
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SPEED") if not environment.get(name)]
-        if missing:
-            raise MeasureError(f"{', '.join(missing)} not set: this is a signoff command bench")
-        folder, vdd = Path(environment["SIGNOFF_DIR"]), supply(environment.get("SIGNOFF_VDD"))
-        speed = int(float(environment["SIGNOFF_SPEED"]))
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        mode = f".param speed={speed}"
+        bench = signoff_run()
+        folder, vdd = bench.folder, bench.vdd
+        mode = f".param speed={bench.speed}"
 
         def run(name, extra=""):
-            return simulate(folder, name, f"model bench, {name}", header, netlist, deck_body(BENCHES / f"{name}.sp"), f"{mode}\n{extra}")
+            return simulate(folder, name, f"model bench, {name}", bench.header, bench.netlist, deck_body(BENCHES / f"{name}.sp"), f"{mode}\n{extra}")
 
         # 1. The TIA and follower
         channel, tout_rest, tia_error, follower_error = front_end(folder, run("model_ac"))

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, rules
-from .waveform import MeasureError, column, pulse_charges, pulse_starts, read_table, supply, value_at, window
+from .waveform import MeasureError, column, one_pulse, pulse_charges, pulse_starts, read_table, supply, value_at, window
 
 
 def show(name, value):
@@ -30,10 +30,7 @@ def level_of(vdd):
 def hit(folder, vdd):
     table = read_table(folder / "hit.txt")
     time, out, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
-    starts = pulse_starts(time, column(table, "sensor"))
-    if len(starts) != 1:
-        raise MeasureError(f"the hit bench holds {len(starts)} pulses, not one")
-    start = starts[0]
+    start = one_pulse(time, column(table, "sensor"), "the hit bench")
     correct, arrival = rules.hit_correct(time, out, start, level_of(vdd))
     baseline = value_at(time, fout, start)
     threshold = value_at(time, column(table, "vth_in"), start)
@@ -55,14 +52,12 @@ def jitter(folder, vdd):
     rms = rules.integrated_noise(column(noise, "frequency").real, np.abs(column(noise, "fout_density")))
     table = read_table(folder / "slope.txt")
     time = column(table, "time")
-    starts = pulse_starts(time, column(table, "sensor"))
-    if len(starts) != 1:
-        raise MeasureError(f"the jitter bench holds {len(starts)} pulses, not one")
-    threshold = value_at(time, column(table, "vth_in"), starts[0])
-    slope, edge = rules.slope_at(time, column(table, "fout"), threshold, starts[0])
+    start = one_pulse(time, column(table, "sensor"), "the jitter bench")
+    threshold = value_at(time, column(table, "vth_in"), start)
+    slope, edge = rules.slope_at(time, column(table, "fout"), threshold, start)
     show("noise_uv", rms * 1e6)
     show("slope_mv_per_ps", slope * 1e3 * 1e-12)
-    show("crossing_ns", (edge - starts[0]) * 1e9)
+    show("crossing_ns", (edge - start) * 1e9)
     show("jitter_ps", rules.jitter(rms, slope) * 1e12)
 
 

@@ -2,13 +2,39 @@
 # spice.py    Decks of the command benches, run through ngspice
 # ============================================================================
 
+import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from .waveform import MeasureError
+from .waveform import MeasureError, supply
 
 FAILURE = re.compile(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted")
+
+
+@dataclass
+class Run:
+    """What signoff gives a command bench: its run folder, supply, mode, header and cell netlists."""
+    folder: Path
+    vdd: float
+    speed: int
+    header: str
+    netlist: str
+
+
+def signoff_run(environment=None):
+    """The command bench's Run from the environment that signoff sets. Outside signoff it raises."""
+    environment = os.environ if environment is None else environment
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SPEED") if not environment.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set: this is a signoff command bench")
+    try:
+        speed = int(float(environment["SIGNOFF_SPEED"]))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_SPEED is {environment['SIGNOFF_SPEED']!r}, not a mode") from None
+    return Run(Path(environment["SIGNOFF_DIR"]), supply(environment.get("SIGNOFF_VDD")), speed,
+               environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
 
 
 def deck_body(path):

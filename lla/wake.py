@@ -8,13 +8,11 @@ plain deck are driven from here rather than from one ngspice control block.
 """
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 from . import rules
-from .spice import deck_body, simulate
-from .waveform import MeasureError, column, pulse_starts, read_table, supply
+from .spice import deck_body, signoff_run, simulate
+from .waveform import MeasureError, column, pulse_starts, read_table
 
 PERIOD      = 25e-9
 ENABLE_AT   = 20e-9
@@ -58,20 +56,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lla.wake")
     parser.add_argument("deck")
     arguments = parser.parse_args(argv)
-    environment = os.environ
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SPEED") if not environment.get(name)]
-        if missing:
-            raise MeasureError(f"{', '.join(missing)} not set: this is a signoff command bench")
-        folder, vdd = Path(environment["SIGNOFF_DIR"]), supply(environment.get("SIGNOFF_VDD"))
-        speed = int(float(environment["SIGNOFF_SPEED"]))
+        bench = signoff_run()
+        folder, vdd, speed = bench.folder, bench.vdd, bench.speed
         level, tolerance = vdd / 2, TOLERANCE[speed]
         body = deck_body(arguments.deck)
         stop = ENABLE_AT + TRAIN_SPAN + 0.8 * PERIOD
         common = {"speed": speed, "en_at": ENABLE_AT, "period": PERIOD, "stop": stop}
 
         def simulate(name, **parameters):
-            return run(folder, name, body, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], common | parameters)
+            return run(folder, name, body, bench.header, bench.netlist, common | parameters)
 
         # Settled train, short because every settled slot answers alike, then the woken train
         settled_stop = ENABLE_AT + SETTLED * PERIOD + 0.8 * PERIOD

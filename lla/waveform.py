@@ -109,6 +109,14 @@ def pulse_starts(time, current, fraction=0.01):
     return [float(time[index]) for index in rising]
 
 
+def one_pulse(time, current, where):
+    """Start of the one sensor pulse of a run; none or more than one raises."""
+    starts = pulse_starts(time, current)
+    if len(starts) != 1:
+        raise MeasureError(f"{where} holds {len(starts)} pulses, not one")
+    return starts[0]
+
+
 def pulse_charges(time, current, starts, span=3e-9):
     """Charge of each pulse in coulombs, integrated over span from its start."""
     charges = []

@@ -11,8 +11,8 @@ from conftest import VDD, logic_wave, triangle_train, write_table
 from lla import model_bench, model_sweep
 from lla.model import FALL, PEAK_CURRENT, REFERENCE_CHARGE, RISE, Channel, sensor_current, sensor_spectrum
 from lla.model_fit import fit_delay, fit_one_pole, fit_two_pole
-from lla.spice import printed
-from lla.waveform import MeasureError
+from lla.spice import printed, signoff_run
+from lla.waveform import MeasureError, one_pulse
 
 FREQUENCY = np.logspace(6, np.log10(20e9), 200)
 CASES = Path(__file__).parent / "cases"
@@ -313,3 +313,22 @@ def test_the_tout_source_holds_each_pulse_of_the_train_in_rising_time():
     inside = (times >= last) & (times < last + model_bench.PWL_FINE)
     assert values[inside].max() == pytest.approx(0.8 + tout.max(), abs=2e-6)
     assert np.diff(times[inside]).max() == pytest.approx(model_bench.PWL_STEP, rel=1e-3)
+
+
+def test_a_run_with_two_pulses_or_none_fails():
+    time = np.arange(0, 20e-9, 10e-12)
+    assert one_pulse(time, triangle_train(time, [2e-9]), "a run") == pytest.approx(2e-9, abs=10e-12)
+    with pytest.raises(MeasureError):
+        one_pulse(time, triangle_train(time, [2e-9, 10e-9]), "a run")
+    with pytest.raises(MeasureError):
+        one_pulse(time, np.zeros_like(time), "a run")
+
+
+def test_the_command_benches_read_their_run_from_signoff(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                   "SIGNOFF_SPEED": "0", "SIGNOFF_VDD": "1.71"}
+    run = signoff_run(environment)
+    assert (run.folder, run.vdd, run.speed, run.header, run.netlist) == (tmp_path, 1.71, 0, "h.spice", "n.spice")
+    for name, value in (("SIGNOFF_SPEED", "fast"), ("SIGNOFF_VDD", "x"), ("SIGNOFF_NETLIST", "")):
+        with pytest.raises(MeasureError):
+            signoff_run(environment | {name: value})
