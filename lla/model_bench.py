@@ -20,7 +20,7 @@ from . import rules
 from .model import REFERENCE_CHARGE, THRESHOLD, Channel
 from .model_fit import fit_delay, fit_one_pole, fit_two_pole
 from .spice import deck_body, printed, signoff_run, simulate
-from .waveform import MeasureError, column, crossings, one_pulse, read_table, value_at, window
+from .waveform import MeasureError, column, one_pulse, read_table, value_at, window
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 TRAIN_OVERDRIVES = (8, 14, 25, 45, 80, 140)      # mV over VTH by the model's gain, as 8 to 40 fC give at tt
@@ -98,12 +98,12 @@ def discriminator(folder, vdd):
     overdrives, delays = [], []
     for index in range(len(TRAIN_OVERDRIVES)):
         start = TRAIN_FIRST + index * TRAIN_PERIOD
-        _, pulse = window(time, fout, start, start + TRAIN_PERIOD - 1e-9)
-        edge = [t for t in crossings(time, fout, level, "rise") if start <= t <= start + TRAIN_PERIOD]
-        fired = [t for t in crossings(time, hit, vdd / 2, "rise") if start <= t <= start + TRAIN_PERIOD]
-        if edge and fired and fired[0] > edge[0]:
-            overdrives.append(pulse.max() - level)
-            delays.append(fired[0] - edge[0])
+        # Each pulse alone, so that one that does not fire borrows no edge from the next
+        inside = (time >= start) & (time <= start + TRAIN_PERIOD)
+        delay, _ = rules.discriminator_timing(time[inside], hit[inside], fout[inside], level, start, vdd / 2)
+        if delay is not None and delay > 0:
+            overdrives.append(fout[inside].max() - level)
+            delays.append(delay)
     return offset, overdrives, delays
 
 

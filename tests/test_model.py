@@ -176,7 +176,7 @@ def test_the_delay_fit_recovers_its_law():
 # The model bench's measurements on synthetic tables
 # ----------------------------------------------------------------------------
 
-def write_discriminator(folder, offset, delays, level_shift=0.0):
+def write_discriminator(folder, offset, delays, level_shift=0.0, silent=()):
     """An offset sweep that flips at rest + offset, and a train whose HIT rises delays after FOUT crosses VTH - offset."""
     rest, vth = 0.2, 0.22
     sweep = np.linspace(rest - 8e-3, rest + 8e-3, 81)
@@ -188,9 +188,10 @@ def write_discriminator(folder, offset, delays, level_shift=0.0):
     fout = rest + sum(peak / PEAK_CURRENT * triangle_train(time, [start]) for start, peak in zip(starts, peaks))
     level = vth - offset + level_shift
     highs = []
-    for start, peak, delay in zip(starts, peaks, delays):
+    for index, (start, peak, delay) in enumerate(zip(starts, peaks, delays)):
         crossing = start + (level - rest) / peak * RISE
-        highs.append((crossing + delay, start + 5e-9))
+        if index not in silent:
+            highs.append((crossing + delay, start + 5e-9))
     write_table(folder / "model_disc.txt", {"time": time, "hit_out": logic_wave(time, highs, edge=20e-12), "fout": fout,
                                             "vth_in": np.full(len(time), vth), "tout": fout})
     return rest + peaks - (vth - offset)
@@ -212,6 +213,15 @@ def test_a_negative_offset_moves_the_firing_level_up(tmp_path):
     offset, _, measured = model_bench.discriminator(tmp_path, VDD)
     assert offset == pytest.approx(-3e-3, abs=0.2e-3)
     assert measured == pytest.approx(list(delays + 10e-12), abs=3e-12)
+
+
+def test_a_pulse_that_does_not_fire_gives_no_delay_and_borrows_none(tmp_path):
+    delays = np.linspace(500e-12, 370e-12, len(model_bench.TRAIN_OVERDRIVES))
+    overdrives = write_discriminator(tmp_path, 0, delays, silent=(0, 3))
+    _, measured_overdrives, measured = model_bench.discriminator(tmp_path, VDD)
+    kept = [index for index in range(len(delays)) if index not in (0, 3)]
+    assert measured == pytest.approx(list(delays[kept] + 10e-12), abs=3e-12)
+    assert measured_overdrives == pytest.approx(list(overdrives[kept]), rel=0.015, abs=0.4e-3)
 
 
 def test_a_missing_or_garbled_discriminator_table_fails(tmp_path):
