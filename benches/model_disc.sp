@@ -19,16 +19,17 @@ vdac   vth_dac     0 {vth_level}
 * TOUT through about the TIA's output resistance in the band (70 to 400 Ohm)
 xr_tia tout_drive tout sky130_fd_pr__res_generic_po w=1 l=2
 
-xwake     vdda 0 en speed sleep arm                              wake
+xwake     vdda 0 en speed sleep arm fast                         wake
 xbias     vdda 0 sleep speed vbp_tia vbp_tia4 vcas vbn vbp       bias
 xfollower vdda 0 tout fout vbn                                   follower
-xdisc     vdda 0 fout vth vbp vbn arm hit                        disc
+xdisc     vdda 0 fout vth vbp fast arm hit                       disc
 
 * Wire estimates of the channel
 cw_fout fout 0 10f
 cw_vbn  vbn  0 20f
 cw_vbp  vbp  0 15f
 cw_arm  arm  0 10f
+cw_fast fast 0 10f
 cw_vth  vth  0 10f
 
 .control

@@ -1,6 +1,6 @@
 offset: threshold at which HIT flips, less the FOUT baseline
 * ============================================================================
-* offset.sp    DC sweep of VTH through the FOUT baseline
+* offset.sp    Trip-point search of VTH round the FOUT baseline
 * ============================================================================
 .include fixture.spice
 
@@ -18,28 +18,49 @@ xdut vdda 0 in en speed vth hit channel
 save v(hit) v(vth) v(vdda) v(xdut.xopen.fout)
 set wr_singlescale
 set wr_vecnames
+set appendwrite
 
-* Coarse sweep, 50 mV either side of the baseline
+* Search state lives in the const plot, which outlasts each op
+let baseline = 0
+let half = 0
+let low = 0
+let high = 0
+let point = 0
+let step = 0
+
 op
 let baseline = v(xdut.xopen.fout)
+let half = v(vdda) / 2
+print baseline
+
+* Both ends of a 100 mV window first, then 12 halvings to 25 uV; every point
+* is written, so the flip is judged from the table alone
 let low = baseline - 0.05
 let high = baseline + 0.05
-print baseline
-dc vdac $&low $&high 2m
-let hit_out = v(hit)
-let vth_in = v(vth)
-let fout = v(xdut.xopen.fout)
-wrdata offset_coarse.txt vth_in hit_out fout
-
-* Fine sweep, 1.5 mV either side of the coarse flip
-let half = mean(v(vdda)) / 2
-meas dc coarse_flip find v(vth) when v(hit)=$&half fall=1
-let fine_low = coarse_flip - 1.5m
-let fine_high = coarse_flip + 1.5m
-dc vdac $&fine_low $&fine_high 0.1m
-let hit_out = v(hit)
-let vth_in = v(vth)
-let fout = v(xdut.xopen.fout)
-wrdata offset.txt vth_in hit_out fout
+while step < 14
+  if step = 0
+    let point = low
+  else
+    if step = 1
+      let point = high
+    else
+      let point = (low + high) / 2
+    end
+  end
+  alter vdac dc = $&point
+  op
+  let vth_in = v(vth)
+  let hit_out = v(hit)
+  let fout = v(xdut.xopen.fout)
+  wrdata offset.txt vth_in hit_out fout
+  if step > 1
+    if hit_out > half
+      let low = point
+    else
+      let high = point
+    end
+  end
+  let step = step + 1
+end
 .endc
 .end

@@ -12,11 +12,16 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, rules
-from .waveform import MeasureError, column, one_pulse, pulse_charges, pulse_starts, read_table, supply, value_at, window
+from .waveform import (MeasureError, column, one_pulse, pulse_charges, pulse_starts, read_points, read_table, supply,
+                       value_at, window)
 
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
+
+
+# Widest bracket that the offset bench's search may end with
+OFFSET_RESOLUTION = 0.05e-3
 
 
 def level_of(vdd):
@@ -95,13 +100,11 @@ def startup(folder, vdd):
 
 
 def offset(folder, vdd):
-    coarse = read_table(folder / "offset_coarse.txt")
-    table = read_table(folder / "offset.txt")
-    rough = rules.flip_point(column(coarse, "vth_in"), column(coarse, "hit_out"), level_of(vdd))
-    flip = rules.flip_point(column(table, "vth_in"), column(table, "hit_out"), level_of(vdd))
-    if abs(flip - rough) > 1.5e-3:
-        raise MeasureError(f"the fine sweep flips at {flip:.5f} V, away from the coarse {rough:.5f} V")
-    baseline = float(np.median(column(table, "fout")))
+    points = read_points(folder / "offset.txt", ["vth_in", "hit_out", "fout"])
+    if len(points["vth_in"]) < 10:
+        raise MeasureError(f"the trip-point search holds {len(points['vth_in'])} points, not ten or more")
+    flip = rules.trip_point(points["vth_in"], points["hit_out"], level_of(vdd), OFFSET_RESOLUTION)
+    baseline = float(np.median(points["fout"]))
     show("flip_v", flip)
     show("offset_mv", (flip - baseline) * 1e3)
 

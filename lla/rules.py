@@ -184,6 +184,19 @@ def flip_point(threshold, hit, level):
     return float(falls[0])
 
 
+def trip_point(threshold, hit, level, resolution):
+    """Middle of the narrowest bracket of a trip-point search: HIT is high below it and low above it."""
+    threshold, hit = np.asarray(threshold, float), np.asarray(hit, float)
+    high, low = threshold[hit > level], threshold[hit <= level]
+    if not len(high) or not len(low):
+        raise MeasureError("the search has no point on one side of the flip")
+    if high.max() >= low.min():
+        raise MeasureError(f"HIT is high at {high.max():.5f} V but low at {low.min():.5f} V below it")
+    if low.min() - high.max() > resolution:
+        raise MeasureError(f"the search ends with a bracket of {(low.min() - high.max()) * 1e3:.3f} mV")
+    return float((low.min() + high.max()) / 2)
+
+
 def nonlinearity(charges, peaks, reference=11e-15):
     """Largest departure, in percent, of peak over charge from its value at the reference charge."""
     charges, peaks = np.asarray(charges), np.asarray(peaks)

@@ -49,6 +49,32 @@ def read_table(path):
     return columns
 
 
+def read_points(path, names):
+    """Operating points appended one at a time by wrdata, each under its own header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or len(lines) % 2:
+        raise MeasureError(f"{path} does not hold header and value lines in pairs")
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    rows = []
+    for names_line, values in zip(lines[0::2], lines[1::2]):
+        if [name.lower() for name in names_line] != header or len(values) != len(header):
+            raise MeasureError(f"{path}: a point does not follow the first header")
+        try:
+            rows.append([float(word) for word in values])
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    return {name: data[:, header.index(name)] for name in names}
+
+
 def column(table, name):
     try:
         return table[name.lower()]

@@ -13,11 +13,11 @@ xopen VDD VSS IN IN EN SPEED VTH HIT channel_open
 * Channel with the TIA loop open between FB and IN, for the loop bench
 * ----------------------------------------------------------------------------
 .subckt channel_open VDD VSS IN FB EN SPEED VTH HIT
-xwake     VDD VSS EN SPEED SLEEP ARM                          wake
+xwake     VDD VSS EN SPEED SLEEP ARM FAST                     wake
 xbias     VDD VSS SLEEP SPEED VBP_TIA VBP_TIA4 VCAS VBN VBP   bias
 xtia      VDD VSS IN FB TOUT VBP_TIA VBP_TIA4 VCAS SLEEP      tia
 xfollower VDD VSS TOUT FOUT VBN                               follower
-xdisc     VDD VSS FOUT VTH VBP VBN ARM HIT                    disc
+xdisc     VDD VSS FOUT VTH VBP FAST ARM HIT                   disc
 
 * wire estimates between blocks
 cw_tout     TOUT     VSS 5f
@@ -29,6 +29,7 @@ cw_vbn      VBN      VSS 20f
 cw_vbp      VBP      VSS 15f
 cw_sleep    SLEEP    VSS 20f
 cw_arm      ARM      VSS 10f
+cw_fast     FAST     VSS 10f
 cw_vth      VTH      VSS 10f
 cw_hit      HIT      VSS 5f
 .ends channel_open

@@ -70,26 +70,45 @@ def test_hit_post_needs_exactly_one_pulse(tmp_path, capsys):
     assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
-def offset_tables(folder, flip, fine_flip=None):
-    fine_flip = flip if fine_flip is None else fine_flip
-    for name, threshold, edge in (("offset_coarse.txt", np.linspace(0.15, 0.25, 101), flip),
-                                  ("offset.txt", np.linspace(fine_flip - 1e-3, fine_flip + 1e-3, 41), fine_flip)):
-        write_table(folder / name, {"v-sweep": threshold, "vth_in": threshold,
-                                    "hit_out": np.clip((edge - threshold) / 1e-5, -1, 1) * VDD / 2 + VDD / 2,
-                                    "fout": np.full_like(threshold, 0.2)})
+def search_points(folder, flip, steps=14, baseline=0.2, flip_of=None):
+    """A bisection of VTH round the baseline, as the offset bench writes it."""
+    flip_of = flip_of or (lambda threshold: threshold < flip)
+    low, high, lines = baseline - 0.05, baseline + 0.05, []
+    for step in range(steps):
+        point = low if step == 0 else high if step == 1 else (low + high) / 2
+        hit = VDD if flip_of(point) else 0.0
+        lines += [f" {'v-sweep':>16} {'vth_in':>16} {'hit_out':>16} {'fout':>16}",
+                  f" {point: .9e} {point: .9e} {hit: .9e} {baseline: .9e}"]
+        if step > 1:
+            low, high = (point, high) if hit > VDD / 2 else (low, point)
+    (folder / "offset.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_offset_post_gives_the_flip_less_the_baseline(tmp_path, capsys):
-    offset_tables(tmp_path, 0.20321)
+@pytest.mark.parametrize("flip, offset_mv", [(0.20321, 3.21), (0.19679, -3.21)])
+def test_offset_post_gives_the_flip_less_the_baseline(tmp_path, capsys, flip, offset_mv):
+    search_points(tmp_path, flip)
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["offset_mv"] == pytest.approx(3.21, abs=0.02)
-    offset_tables(tmp_path, 0.19679)
-    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["offset_mv"] == pytest.approx(-3.21, abs=0.02)
+    assert figures(capsys)["offset_mv"] == pytest.approx(offset_mv, abs=0.03)
 
 
-def test_offset_post_fails_when_the_sweeps_disagree(tmp_path, capsys):
-    offset_tables(tmp_path, 0.2032, fine_flip=0.2062)
+def test_offset_post_fails_on_a_search_that_did_not_close(tmp_path, capsys):
+    search_points(tmp_path, 0.2032, steps=8)
+    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    search_points(tmp_path, 0.26)
+    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_offset_post_fails_on_a_transfer_that_flips_twice(tmp_path, capsys):
+    search_points(tmp_path, 0.0, flip_of=lambda threshold: threshold < 0.2032 or 0.22 < threshold)
+    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_offset_post_fails_on_garbled_points(tmp_path, capsys):
+    search_points(tmp_path, 0.2032)
+    text = (tmp_path / "offset.txt").read_text().splitlines()
+    (tmp_path / "offset.txt").write_text("\n".join(text[:-1]) + "\n")
+    assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    (tmp_path / "offset.txt").write_text("\n".join(text[:-1] + [text[-1].replace("e-01", "e-0x")]) + "\n")
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 

@@ -173,6 +173,18 @@ def test_flip_point_of_a_known_transfer():
         rules.flip_point(threshold, chatter, LEVEL)
 
 
+def test_trip_point_takes_the_middle_of_the_last_bracket():
+    threshold = np.array([0.15, 0.25, 0.2, 0.225, 0.2125, 0.20625, 0.203125, 0.2046875])
+    hit = np.where(threshold < 0.2035, VDD, 0.0)
+    assert rules.trip_point(threshold, hit, LEVEL, 2e-3) == pytest.approx((0.203125 + 0.2046875) / 2)
+    with pytest.raises(MeasureError):
+        rules.trip_point(threshold, hit, LEVEL, 1e-3)
+    with pytest.raises(MeasureError):
+        rules.trip_point(threshold, VDD - hit, LEVEL, 2e-3)
+    with pytest.raises(MeasureError):
+        rules.trip_point(threshold, np.full_like(threshold, VDD), LEVEL, 2e-3)
+
+
 def test_nonlinearity_picks_the_worst_in_either_order():
     charges = np.array([2, 5, 11, 20, 30]) * 1e-15
     linear = charges * 5e12
