@@ -20,9 +20,10 @@ from pathlib import Path
 from .waveform import MeasureError
 
 SOURCES = {
-    "channel": "TIA and follower extracted, other blocks schematic",
+    "channel": "TIA, follower and bias extracted, other blocks schematic",
     "tia": "extracted",
     "follower": "extracted",
+    "bias": "extracted",
 }
 MODEL_SOURCE = "channel model, from block simulations of the same run"
 

@@ -280,32 +280,3 @@ C {lab_pin.sym} 2520 1320 0 1 {name=l195 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2480 1350 0 0 {name=l196 sig_type=std_logic lab=SLEEP}
 C {lab_pin.sym} 2520 1380 0 1 {name=l197 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 1350 0 1 {name=l198 sig_type=std_logic lab=VSS}
-T {Wire estimates} 2660 200 0 0 0.25 0.25 {}
-C {capa.sym} 2700 300 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2700 270 0 1 {name=l199 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2700 330 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {wire estimate} 2720 290 0 0 0.2 0.2 {}
-C {capa.sym} 2900 300 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2900 270 0 1 {name=l201 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2900 330 0 1 {name=l202 sig_type=std_logic lab=VSS}
-T {wire estimate} 2920 290 0 0 0.2 0.2 {}
-C {capa.sym} 3100 300 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3100 270 0 1 {name=l203 sig_type=std_logic lab=VBP_TIA}
-C {lab_pin.sym} 3100 330 0 1 {name=l204 sig_type=std_logic lab=VSS}
-T {wire estimate} 3120 290 0 0 0.2 0.2 {}
-C {capa.sym} 3300 300 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3300 270 0 1 {name=l205 sig_type=std_logic lab=VBP_TIA4}
-C {lab_pin.sym} 3300 330 0 1 {name=l206 sig_type=std_logic lab=VSS}
-T {wire estimate} 3320 290 0 0 0.2 0.2 {}
-C {capa.sym} 2700 500 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2700 470 0 1 {name=l207 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 2700 530 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {wire estimate} 2720 490 0 0 0.2 0.2 {}
-C {capa.sym} 2900 500 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2900 470 0 1 {name=l209 sig_type=std_logic lab=pmirror}
-C {lab_pin.sym} 2900 530 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {wire estimate} 2920 490 0 0 0.2 0.2 {}
-C {capa.sym} 3100 500 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 3100 470 0 1 {name=l211 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} 3100 530 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {wire estimate} 3120 490 0 0 0.2 0.2 {}
