@@ -31,10 +31,11 @@ xtia_cascode 0 vcas     0    0    sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=
 * Follower sink
 xsink vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=120 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 
-* Discriminator tails, and one more tail unit whose current is the figure
+* Discriminator tails with the fast-mode units, and one more tail unit whose current is the figure
 xtail1 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=96 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xtail2 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtail3 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xtail_fast 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=200 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
 xunit  unit_drain vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vunit  unit_drain 0 0
 

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, rules
-from .waveform import (MeasureError, column, one_pulse, pulse_charges, pulse_starts, read_points, read_table, supply,
-                       value_at, window)
+from .waveform import (MeasureError, column, crossings, one_pulse, pulse_charges, pulse_starts, read_points,
+                       read_table, supply, value_at, window)
 
 
 def show(name, value):
@@ -156,6 +156,23 @@ def mode(folder, vdd):
     show("missed_hits", missed)
 
 
+def powerdown(folder, vdd):
+    """EN edges at rest and with pulses in flight, and the hits away from every EN edge."""
+    table = read_table(folder / "powerdown.txt")
+    time, out, enable = column(table, "time"), column(table, "hit_out"), column(table, "en_in")
+    starts = pulse_starts(time, column(table, "sensor"))
+    false_edges, flight_rises, high_after = rules.enable_edges(time, out, enable, starts, level_of(vdd))
+    edges = list(crossings(time, enable, level_of(vdd), "rise")) + list(crossings(time, enable, level_of(vdd), "fall"))
+    quiet = [start for start in starts if not any(start - 1e-6 <= edge <= start + rules.RELEASE for edge in edges)]
+    if len(quiet) < 2:
+        raise MeasureError(f"the powerdown bench holds {len(quiet)} pulses away from EN edges, not two")
+    correct = sum(rules.hit_correct(time, out, start, level_of(vdd), quiet_from=start - 0.5e-6)[0] for start in quiet)
+    show("false_edges", false_edges)
+    show("flight_rises", flight_rises)
+    show("high_after_fall_ns", high_after * 1e9)
+    show("hits_correct", correct)
+
+
 ARM_LAGS = ("-0.2n", "0", "0.3n", "0.6n")
 RUNT     = 1e-9
 
@@ -218,7 +235,7 @@ def noise_share(folder, vdd):
 
 
 BENCHES = {"arm": arm, "hit": hit, "jitter": jitter, "loop": loop_bench, "startup": startup,
-           "offset": offset, "linearity": linearity, "mode": mode, "walk": walk, "noise": noise_share}
+           "offset": offset, "linearity": linearity, "mode": mode, "powerdown": powerdown, "walk": walk, "noise": noise_share}
 
 
 def main(argv=None):

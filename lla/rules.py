@@ -222,5 +222,38 @@ def false_and_missed(time, hit, starts, level):
     return answering.count(False), missed
 
 
+def enable_edges(time, hit, enable, starts, level):
+    """HIT around EN edges: rises that answer no pulse, and for each EN fall within HIT_WINDOW of a
+    pulse start, the rises from that start to the next EN rise and how long HIT stays high after the fall.
+
+    Returns (false rises, most rises for one pulse in flight, longest time high after an EN fall).
+    """
+    rises = crossings(time, hit, level, "rise")
+    hit_falls = crossings(time, hit, level, "fall")
+    enable_falls = crossings(time, enable, level, "fall")
+    enable_rises = crossings(time, enable, level, "rise")
+    false = [edge for edge in rises if not any(start <= edge <= start + HIT_WINDOW for start in starts)]
+
+    counts, highs = [], []
+    for fall in enable_falls:
+        owners = [start for start in starts if start <= fall <= start + HIT_WINDOW]
+        if not owners:
+            continue
+        start = owners[-1]
+        later = [rise for rise in enable_rises if rise > fall]
+        if not later:
+            raise MeasureError(f"EN does not rise again after its fall at {fall:.4g} s")
+        stop = later[0]
+        counts.append(sum(1 for edge in rises if start <= edge <= stop))
+        if value_at(time, hit, stop) > level:
+            raise MeasureError(f"HIT is still high when EN rises at {stop:.4g} s")
+        high_after = value_at(time, hit, fall) > level or any(fall <= edge <= stop for edge in rises)
+        last_fall = max((edge for edge in hit_falls if fall <= edge <= stop), default=fall)
+        highs.append(last_fall - fall if high_after else 0.0)
+    if not counts:
+        raise MeasureError("no EN fall lands within a pulse")
+    return len(false), max(counts), max(highs)
+
+
 def mean_current(time, current, start, stop):
     return average(time, current, start, stop)

@@ -224,3 +224,25 @@ def test_arm_post_gives_the_shortest_arm_pulse_and_counts_runts(tmp_path, capsys
 def test_arm_post_fails_when_fout_is_not_over_vth(tmp_path, capsys):
     arm_tables(tmp_path, [2e-9, 3e-9, 3e-9, 3e-9], [None] * 4, over=False)
     assert post.main(["arm", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_powerdown_post_counts_edges_and_hits(tmp_path, capsys):
+    time = np.arange(2.5e-6, 9.53e-6, 50e-12)
+    starts = [3.0e-6, 5.5e-6, 7.5e-6, 8.4997e-6, 9.5e-6]
+    enable = VDD - logic_wave(time, [(3.5e-6, 4.5e-6), (5.5003e-6, 6.5e-6), (7.5008e-6, 8.5e-6)])
+    highs = [(3.0e-6 + 1e-9, 3.0e-6 + 2e-9), (7.5e-6 + 0.6e-9, 7.5e-6 + 1.1e-9), (9.5e-6 + 1e-9, 9.5e-6 + 2e-9)]
+    table = {"time": time, "hit_out": logic_wave(time, highs), "en_in": enable, "sensor": triangle_train(time, starts)}
+    write_table(tmp_path / "powerdown.txt", table)
+    assert post.main(["powerdown", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert (found["false_edges"], found["flight_rises"], found["hits_correct"]) == (0, 1, 2)
+    assert found["high_after_fall_ns"] == pytest.approx(0.25, abs=0.01)
+
+    table["hit_out"] = logic_wave(time, highs[1:])
+    write_table(tmp_path / "powerdown.txt", table)
+    assert post.main(["powerdown", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["hits_correct"] == 1
+
+    del table["en_in"]
+    write_table(tmp_path / "powerdown.txt", table)
+    assert post.main(["powerdown", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
