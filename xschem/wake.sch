@@ -15,6 +15,7 @@ C {ipin.sym} -160 -300 0 0 {name=p3 lab=EN}
 C {ipin.sym} -160 -270 0 0 {name=p4 lab=SPEED}
 C {opin.sym} -100 -300 0 0 {name=p5 lab=SLEEP}
 C {opin.sym} -100 -270 0 0 {name=p6 lab=ARM}
+C {opin.sym} -100 -240 0 0 {name=p7 lab=FAST}
 T {EN input and SLEEP} 0 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -140 0 0 {name=MP_EN1 L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 -170 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -312,10 +313,37 @@ C {lab_pin.sym} 4300 30 0 1 {name=l312 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4440 -240 0 0 {name=MP_AO L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4460 -270 0 1 {name=l313 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420 -240 0 0 {name=l314 sig_type=std_logic lab=ARM_N}
-C {lab_pin.sym} 4460 -210 0 1 {name=l315 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 4460 -210 0 1 {name=l315 sig_type=std_logic lab=AO1}
 C {lab_pin.sym} 4460 -240 0 1 {name=l316 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4440 100 0 0 {name=MN_AO L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4460 70 0 1 {name=l317 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 4420 100 0 0 {name=l318 sig_type=std_logic lab=ARM_N}
 C {lab_pin.sym} 4460 130 0 1 {name=l319 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4460 100 0 1 {name=l320 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4440 -140 0 0 {name=MP_AE L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4460 -170 0 1 {name=l1000 sig_type=std_logic lab=AO1}
+C {lab_pin.sym} 4420 -140 0 0 {name=l1001 sig_type=std_logic lab=EN_B}
+C {lab_pin.sym} 4460 -110 0 1 {name=l1002 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 4460 -140 0 1 {name=l1003 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 100 0 0 {name=MN_AE L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4660 70 0 1 {name=l1004 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 4620 100 0 0 {name=l1005 sig_type=std_logic lab=EN_B}
+C {lab_pin.sym} 4660 130 0 1 {name=l1006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4660 100 0 1 {name=l1007 sig_type=std_logic lab=VSS}
+T {EN_B pulls ARM low at once, without the stretch,
+so HIT is held low before SLEEP parks any bias line.} 4100 260 0 0 0.2 0.2 {}
+T {Discriminator SPEED copy} 4900 -340 0 0 0.3 0.3 {}
+T {FAST is SPEED delayed to the end of KICK, by which time the stretched
+ARM has fallen, so the discriminator's current never steps while HIT
+can rise. A latch opened by ARM would do the same, but could rest in
+either state at an operating point found with EN high.} 4900 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4940 -240 0 0 {name=MP_F L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4960 -270 0 1 {name=l1000 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4920 -240 0 0 {name=l1001 sig_type=std_logic lab=DLY_B}
+C {lab_pin.sym} 4960 -210 0 1 {name=l1002 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 4960 -240 0 1 {name=l1003 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4940 100 0 0 {name=MN_F L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4960 70 0 1 {name=l1004 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 4920 100 0 0 {name=l1005 sig_type=std_logic lab=DLY_B}
+C {lab_pin.sym} 4960 130 0 1 {name=l1006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4960 100 0 1 {name=l1007 sig_type=std_logic lab=VSS}
