@@ -47,10 +47,6 @@ C {lab_pin.sym} 460 -70 0 1 {name=l21 sig_type=std_logic lab=SLEEP}
 C {lab_pin.sym} 460 -10 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -40 0 0 {name=l23 sig_type=std_logic lab=EN_I}
 C {lab_pin.sym} 460 -40 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {capa.sym} 140 100 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 140 70 0 1 {name=l25 sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 140 130 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {wire estimate} 170 90 0 0 0.2 0.2 {}
 T {EN_B runs to the charge switch,
 clear switch and ARM gate} 0 180 0 0 0.2 0.2 {}
 T {SLEEP carries about
@@ -76,10 +72,6 @@ C {lab_pin.sym} 260 470 0 1 {name=l39 sig_type=std_logic lab=SPEED_I}
 C {lab_pin.sym} 260 530 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l41 sig_type=std_logic lab=SPEED_B}
 C {lab_pin.sym} 260 500 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {capa.sym} 340 640 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 340 610 0 1 {name=l43 sig_type=std_logic lab=SPEED_I}
-C {lab_pin.sym} 340 670 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {wire estimate} 370 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 400 0 0 {name=MP_DL1 L=0.25 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 370 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 430 0 1 {name=l46 sig_type=std_logic lab=DLY_DRV}
@@ -162,10 +154,6 @@ C {lab_pin.sym} 1520 690 0 1 {name=l102 sig_type=std_logic lab=XN2}
 C {lab_pin.sym} 1520 750 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 720 0 0 {name=l104 sig_type=std_logic lab=DLY_B}
 C {lab_pin.sym} 1520 720 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 560 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1660 530 0 1 {name=l106 sig_type=std_logic lab=KICK}
-C {lab_pin.sym} 1660 590 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {wire estimate} 1690 550 0 0 0.2 0.2 {}
 T {Settle ramp} 1800 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -140 0 0 {name=MP_CHG L=0.25 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 -170 0 1 {name=l108 sig_type=std_logic lab=VDD}
@@ -251,10 +239,6 @@ C {lab_pin.sym} 3160 -70 0 1 {name=l161 sig_type=std_logic lab=SETTLE}
 C {lab_pin.sym} 3160 -10 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3120 -40 0 0 {name=l163 sig_type=std_logic lab=SCH_B}
 C {lab_pin.sym} 3160 -40 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {capa.sym} 3240 100 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3240 70 0 1 {name=l165 sig_type=std_logic lab=SETTLE}
-C {lab_pin.sym} 3240 130 0 1 {name=l166 sig_type=std_logic lab=VSS}
-T {wire estimate} 3270 90 0 0 0.2 0.2 {}
 T {ARM gate} 3400 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3440 -240 0 0 {name=MP_A1 L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3460 -270 0 1 {name=l167 sig_type=std_logic lab=VDD}

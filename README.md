@@ -71,12 +71,13 @@ The walk bench gives the HIT arrival from 8 to 40 fC in one run. The walk
 between those charges is 318 ps (ff_hot, fast) to 479 ps (ss_cold, slow).
 
 The drawn blocks have configurations of their own, in which every figure comes
-from the extracted layout. Both ended in SIGNOFF PASS, with the figures below.
+from the extracted layout. Each ended in SIGNOFF PASS, with the figures below.
 
 | Block | Row | Limit | Worst figure | DRC | LVS | Area |
 |---|---|---|---|---|---|---|
 | tia | TOUT peak on 11 fC, follower input as load | 38 mV | 45.8 mV (ff_hot, slow) | 0 errors | match | 653 um2 |
 | follower | gain from IN to OUT at 1 kHz, discriminator input as load | 0.75 | 0.835 (ss_cold, slow) | 0 errors | match | 490 um2 |
+| wake | SETTLE length from EN to ARM, next stages as load | 70 to 200 ns | 98.5 ns (ff_hot), 162.3 ns (ss_hot) | 0 errors | match | 2580 um2 |
 
 Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
@@ -134,7 +135,7 @@ Debian's packages and installs the Python packages of `requirements.txt` into
 | `signoff` | the project's sign-off: runs the benches at every corner, checks DRC and LVS of the drawn blocks and holds each figure to the specification |
 | ngspice 45 | every simulation |
 | xschem | netlists the leaf schematics (`make`) |
-| Magic | draws the TIA and the follower from their scripts (`make layout`) |
+| Magic | draws the TIA, the follower and the wake block from their scripts (`make layout`) |
 | SKY130 PDK under `$PDK_ROOT` | device models and generators, standard cells for the bench drivers, xschem symbols |
 | Python 3 with numpy, scipy, pytest, matplotlib | bench measurements, the channel model and its fits, their tests and the plots |
 | Python with the klayout module (`$PYTHON_EXE`) | pictures of the layouts (`make layout-plots`) |
@@ -206,14 +207,18 @@ fifth the FOUT noise density that the jitter figure integrates.
 
 ## 8. Drawn blocks
 
-The TIA and the follower are drawn by one Magic script each (`layout/`), which
-places the kit's own device generators and wires them with plain paint and
-vias. `make layout` writes the GDS to `build/layout`. The TIA's input device
-has a dummy finger at each end and its own substrate ring, Rf is a straight
-res_high_po strip between two dummy strips, Cf is a MIM capacitor over Rf's
-FB end, and the PMOS loads sit in one n-well with an n+ ring to VDD and a p+
-ring outside it. The follower has one p+ ring round the cell, and the sink has
-a dummy finger at each end. Every port is labelled on metal in the top cell.
+The TIA, the follower and the wake block are drawn by one Magic script each
+(`layout/`), which places the kit's own device generators and wires them with
+plain paint and vias. `make layout` writes the GDS to `build/layout`. The TIA's
+input device has a dummy finger at each end and its own substrate ring, Rf is
+a straight res_high_po strip between two dummy strips, Cf is a MIM capacitor
+over Rf's FB end, and the PMOS loads sit in one n-well with an n+ ring to VDD
+and a p+ ring outside it. The follower has one p+ ring round the cell, and the
+sink has a dummy finger at each end. The wake block's PMOS row sits in one
+n-well with an n+ ring under the VDD rail, above a channel of metal3 tracks and
+its NMOS row, with its res_high_po strips and MIM capacitors beside the rows
+and a p+ ring round the block (`doc/notes/wake_layout.rst`). Every port is
+labelled on metal in the top cell.
 
 The table gives the size of each block as signoff extracted it.
 
@@ -221,16 +226,18 @@ The table gives the size of each block as signoff extracted it.
 |---|---|---|
 | tia | 653 um2 | 128 fF |
 | follower | 490 um2 | 64.3 fF |
+| wake | 2580 um2 | 268 fF |
 
 ![TIA layout](doc/plots/tia_layout.png)
 ![Follower layout](doc/plots/follower_layout.png)
+![Wake block layout](doc/plots/wake_layout.png)
 
 ## 9. Layout of the project
 
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics: wake, bias, tia, follower, disc |
-| `layout/` | Magic scripts of the drawn blocks: tia, follower |
+| `layout/` | Magic scripts of the drawn blocks: tia, follower, wake |
 | `netlist/channel.spice` | upper level, with the wire estimates between blocks |
 | `benches/` | one ngspice deck a bench, and the shared fixture |
 | `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`), the channel model (`lla.model`, its fits and its bench `lla.model_bench`), the plots, the datasheet table and the layout pictures |
