@@ -78,6 +78,7 @@ from the extracted layout. Each ended in SIGNOFF PASS, with the figures below.
 | tia | TOUT peak on 11 fC, follower input as load | 38 mV | 45.8 mV (ff_hot, slow) | 0 errors | match | 653 um2 |
 | follower | gain from IN to OUT at 1 kHz, discriminator input as load | 0.75 | 0.835 (ss_cold, slow) | 0 errors | match | 490 um2 |
 | bias | discriminator tail unit current after a 2 us supply ramp, every line loaded | 5 to 20 uA | 7.69 uA (ss_cold) | 0 errors | match | 3730 um2 |
+| wake | SETTLE length from EN to ARM, next stages as load | 70 to 200 ns | 98.5 ns (ff_hot), 162.3 ns (ss_hot) | 0 errors | match | 2580 um2 |
 
 Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
@@ -232,6 +233,8 @@ The table gives the size of each block as signoff extracted it.
 ![TIA layout](doc/plots/tia_layout.png)
 ![Follower layout](doc/plots/follower_layout.png)
 ![Bias block layout](doc/plots/bias_layout.png)
+| wake | 2580 um2 | 268 fF |
+![Wake block layout](doc/plots/wake_layout.png)
 
 ## 9. Layout of the project
 
