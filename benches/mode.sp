@@ -19,23 +19,29 @@ vdac   vth_dac     0 PWL(0 {vth_level}
 +                        {first_edge+vth_deadline}  {vth_level} {first_edge+vth_deadline+100p}  {vth_other}
 +                        {second_edge+vth_deadline} {vth_other} {second_edge+vth_deadline+100p} {vth_level})
 
-* One 11 fC pulse before the first edge and 400 ns after each edge
+* One 11 fC pulse before the first edge and 400 ns after each edge, and a
+* 40 fC pulse in flight 0.3 ns before each edge
 isensor sensor_in 0 PWL(0 0
-+                100n  0 100.455n  15u 101.465n  0
-+                600n  0 600.455n  15u 601.465n  0
-+                1400n 0 1400.455n 15u 1401.465n 0)
++                100n     0 100.455n     15u      101.465n     0
++                {first_edge-0.3n}  0 {first_edge+0.155n}  54.545u {first_edge+1.165n}  0
++                600n     0 600.455n     15u      601.465n     0
++                {second_edge-0.3n} 0 {second_edge+0.155n} 54.545u {second_edge+1.165n} 0
++                1400n    0 1400.455n    15u      1401.465n    0)
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
-* tied to nothing else, put a breakpoint every 10 ps over 3 ns from each pulse
+* tied to nothing else, put a breakpoint every 10 ps over 3 ns from each
+* 11 fC pulse and over 10 ns from each SPEED edge
 vgrid_first  grid_first  0 PULSE(0 1 100n  10p 10p 10p 30p 100)
 vgrid_second grid_second 0 PULSE(0 1 600n  10p 10p 10p 30p 100)
 vgrid_third  grid_third  0 PULSE(0 1 1400n 10p 10p 10p 30p 100)
+vgrid_edge1  grid_edge1  0 PULSE(0 1 {first_edge-0.5n}  10p 10p 10p 30p 333)
+vgrid_edge2  grid_edge2  0 PULSE(0 1 {second_edge-0.5n} 10p 10p 10p 30p 333)
 
 xdut vdda 0 in en speed vth hit channel
 
 .control
-save v(hit) v(vth) v(xdut.xopen.fout) i(vsense)
+save v(hit) v(vth) v(speed) v(xdut.xopen.fout) v(xdut.xopen.arm) v(xdut.xopen.fast) i(vsense)
 
 * Threshold of the starting mode
 op
@@ -58,8 +64,11 @@ reset
 tran 1n 1.5u
 let hit_out = v(hit)
 let sensor = i(vsense)
+let speed_in = v(speed)
+let arm = v(xdut.xopen.arm)
+let fast = v(xdut.xopen.fast)
 set wr_singlescale
 set wr_vecnames
-wrdata mode.txt hit_out sensor
+wrdata mode.txt hit_out sensor speed_in arm fast
 .endc
 .end

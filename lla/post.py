@@ -146,14 +146,25 @@ def walk(folder, vdd):
 
 
 def mode(folder, vdd):
+    """Hits across SPEED edges with EN high, pulses in flight at the edges, and when FAST switches."""
     table = read_table(folder / "mode.txt")
-    time = column(table, "time")
+    time, out = column(table, "time"), column(table, "hit_out")
     starts = pulse_starts(time, column(table, "sensor"))
-    if len(starts) < 2:
-        raise MeasureError(f"the mode bench holds {len(starts)} pulses, not two or more")
-    false_hits, missed = rules.false_and_missed(time, column(table, "hit_out"), starts, level_of(vdd))
+    speed_edges = sorted(list(crossings(time, column(table, "speed_in"), level_of(vdd), "rise")) +
+                         list(crossings(time, column(table, "speed_in"), level_of(vdd), "fall")))
+    if len(speed_edges) != 2:
+        raise MeasureError(f"SPEED changes {len(speed_edges)} times in the mode bench, not twice")
+    flight = [start for start in starts if any(0 <= edge - start <= rules.FLIGHT for edge in speed_edges)]
+    settled = [start for start in starts if start not in flight]
+    if len(flight) != 2 or len(settled) < 2:
+        raise MeasureError(f"the mode bench holds {len(flight)} pulses in flight at a SPEED edge and {len(settled)} others")
+    false_hits, _ = rules.false_and_missed(time, out, starts, level_of(vdd))
+    _, missed = rules.false_and_missed(time, out, settled, level_of(vdd))
+    flight_rises = max(len(rules.rises_between(time, out, level_of(vdd), start, start + rules.RELEASE)) for start in flight)
     show("false_hits", false_hits)
     show("missed_hits", missed)
+    show("flight_rises", flight_rises)
+    show("fast_switched_armed", rules.switched_while_high(time, column(table, "fast"), column(table, "arm"), level_of(vdd)))
 
 
 def powerdown(folder, vdd):
@@ -163,10 +174,11 @@ def powerdown(folder, vdd):
     starts = pulse_starts(time, column(table, "sensor"))
     false_edges, flight_rises, high_after = rules.enable_edges(time, out, enable, starts, level_of(vdd))
     edges = list(crossings(time, enable, level_of(vdd), "rise")) + list(crossings(time, enable, level_of(vdd), "fall"))
-    quiet = [start for start in starts if not any(start - 1e-6 <= edge <= start + rules.RELEASE for edge in edges)]
+    quiet = [start for start in starts if not any(start - 0.4e-6 <= edge <= start + rules.RELEASE for edge in edges)]
     if len(quiet) < 2:
         raise MeasureError(f"the powerdown bench holds {len(quiet)} pulses away from EN edges, not two")
-    correct = sum(rules.hit_correct(time, out, start, level_of(vdd), quiet_from=start - 0.5e-6)[0] for start in quiet)
+    correct = sum(rules.hit_correct(time, out, start, level_of(vdd), quiet_from=max(start - 0.4e-6, time[0]))[0]
+                  for start in quiet)
     show("false_edges", false_edges)
     show("flight_rises", flight_rises)
     show("high_after_fall_ns", high_after * 1e9)

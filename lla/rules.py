@@ -12,6 +12,7 @@ QUIET_BEFORE = 1e-6       # hit bench: HIT low for this long before the pulse
 HIT_WINDOW   = 10e-9      # one rising edge within this of the pulse start
 RELEASE      = 20e-9      # HIT low again this long after the pulse start
 SLOT_LOW     = 20e-9      # wake slot: low from this long after the previous pulse
+FLIGHT       = 5e-9       # a pulse is in flight at an edge that comes this long after its start, or less
 
 
 # ----------------------------------------------------------------------------
@@ -220,6 +221,12 @@ def false_and_missed(time, hit, starts, level):
     answering = [any(start <= edge <= start + HIT_WINDOW for start in starts) for edge in edges]
     missed = sum(1 for start in starts if not any(start <= edge <= start + HIT_WINDOW for edge in edges))
     return answering.count(False), missed
+
+
+def switched_while_high(time, switched, enable, level):
+    """Edges of switched, either way, at which enable is high."""
+    edges = list(crossings(time, switched, level, "rise")) + list(crossings(time, switched, level, "fall"))
+    return sum(1 for edge in edges if value_at(time, enable, edge) > level)
 
 
 def enable_edges(time, hit, enable, starts, level):

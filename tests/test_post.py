@@ -227,10 +227,10 @@ def test_arm_post_fails_when_fout_is_not_over_vth(tmp_path, capsys):
 
 
 def test_powerdown_post_counts_edges_and_hits(tmp_path, capsys):
-    time = np.arange(2.5e-6, 9.53e-6, 50e-12)
-    starts = [3.0e-6, 5.5e-6, 7.5e-6, 8.4997e-6, 9.5e-6]
-    enable = VDD - logic_wave(time, [(3.5e-6, 4.5e-6), (5.5003e-6, 6.5e-6), (7.5008e-6, 8.5e-6)])
-    highs = [(3.0e-6 + 1e-9, 3.0e-6 + 2e-9), (7.5e-6 + 0.6e-9, 7.5e-6 + 1.1e-9), (9.5e-6 + 1e-9, 9.5e-6 + 2e-9)]
+    time = np.arange(0, 2.63e-6, 20e-12)
+    starts = [0.3e-6, 1.2e-6, 1.9e-6, 2.0997e-6, 2.6e-6]
+    enable = VDD - logic_wave(time, [(0.5e-6, 0.7e-6), (1.2003e-6, 1.4e-6), (1.9008e-6, 2.1e-6)])
+    highs = [(0.3e-6 + 1e-9, 0.3e-6 + 2e-9), (1.9e-6 + 0.6e-9, 1.9e-6 + 1.1e-9), (2.6e-6 + 1e-9, 2.6e-6 + 2e-9)]
     table = {"time": time, "hit_out": logic_wave(time, highs), "en_in": enable, "sensor": triangle_train(time, starts)}
     write_table(tmp_path / "powerdown.txt", table)
     assert post.main(["powerdown", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
@@ -246,3 +246,34 @@ def test_powerdown_post_counts_edges_and_hits(tmp_path, capsys):
     del table["en_in"]
     write_table(tmp_path / "powerdown.txt", table)
     assert post.main(["powerdown", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def mode_table(folder, highs, fast_edge=205e-9):
+    time = np.arange(0, 1.5e-6, 20e-12)
+    starts = [100e-9, 199.7e-9, 600e-9, 999.7e-9, 1400e-9]
+    speed = logic_wave(time, [(-1e-9, 200e-9), (1000e-9, 1.6e-6)])
+    armed = VDD - logic_wave(time, [(202.5e-9, 300e-9), (1002.5e-9, 1100e-9)])
+    fast = logic_wave(time, [(-1e-9, fast_edge), (1005e-9, 1.6e-6)])
+    write_table(folder / "mode.txt", {"time": time, "hit_out": logic_wave(time, highs), "sensor": triangle_train(time, starts),
+                                      "speed_in": speed, "arm": armed, "fast": fast})
+
+
+MODE_HITS = [(101e-9, 102e-9), (601e-9, 602e-9), (1401e-9, 1402e-9)]
+
+
+def test_mode_post_counts_hits_flights_and_switching(tmp_path, capsys):
+    mode_table(tmp_path, MODE_HITS + [(200.5e-9, 202.6e-9)])
+    assert post.main(["mode", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert (found["false_hits"], found["missed_hits"], found["flight_rises"], found["fast_switched_armed"]) == (0, 0, 1, 0)
+
+    mode_table(tmp_path, MODE_HITS[1:] + [(200.5e-9, 201e-9), (201.5e-9, 202.6e-9), (250e-9, 251e-9)], fast_edge=201e-9)
+    assert post.main(["mode", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert (found["false_hits"], found["missed_hits"], found["flight_rises"], found["fast_switched_armed"]) == (1, 1, 2, 1)
+
+
+def test_mode_post_fails_without_its_columns(tmp_path, capsys):
+    time = np.arange(0, 1.5e-6, 20e-12)
+    write_table(tmp_path / "mode.txt", {"time": time, "hit_out": 0 * time, "sensor": triangle_train(time, [100e-9, 600e-9])})
+    assert post.main(["mode", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1

@@ -213,19 +213,19 @@ def test_false_and_missed_hits_are_counted(fine_time):
 US = 1e-6
 NS = 1e-9
 # EN and HIT edges are 50 ps long, so a time between crossings is 50 ps short of the one between edge starts
-POWERDOWN_STARTS = [3.0 * US, 5.5 * US, 7.5 * US, 8.4997 * US, 9.5 * US]
-ENABLE_LOW = [(3.5 * US, 4.5 * US), (5.5003 * US, 6.5 * US), (7.5008 * US, 8.5 * US)]
+POWERDOWN_STARTS = [0.3 * US, 1.2 * US, 1.9 * US, 2.0997 * US, 2.6 * US]
+ENABLE_LOW = [(0.5 * US, 0.7 * US), (1.2003 * US, 1.4 * US), (1.9008 * US, 2.1 * US)]
 
 
 def powerdown_waves(highs):
-    time = np.arange(0, 9.52 * US, 50e-12)
+    time = np.arange(0, 2.63 * US, 50e-12)
     enable = VDD - logic_wave(time, ENABLE_LOW)
     return time, logic_wave(time, highs), enable
 
 
 def test_enable_edges_of_a_clean_powerdown():
-    highs = [(3.0 * US + 1 * NS, 3.0 * US + 2 * NS), (7.5 * US + 0.6 * NS, 7.5 * US + 1.0 * NS),
-             (9.5 * US + 1 * NS, 9.5 * US + 2 * NS)]
+    highs = [(0.3 * US + 1 * NS, 0.3 * US + 2 * NS), (1.9 * US + 0.6 * NS, 1.9 * US + 1.0 * NS),
+             (2.6 * US + 1 * NS, 2.6 * US + 2 * NS)]
     time, hit, enable = powerdown_waves(highs)
     false, rises, high = rules.enable_edges(time, hit, enable, POWERDOWN_STARTS, LEVEL)
     assert (false, rises) == (0, 1)
@@ -234,24 +234,24 @@ def test_enable_edges_of_a_clean_powerdown():
 
 @pytest.mark.parametrize("first, second, longest", [(3.3, 0.5, 2.95), (0.5, 3.3, 2.45)])
 def test_enable_edges_take_the_longest_high_in_either_order(first, second, longest):
-    highs = [(5.5 * US + 0.2 * NS, 5.5 * US + first * NS), (7.5 * US + 0.6 * NS, 7.5 * US + second * NS)]
+    highs = [(1.2 * US + 0.2 * NS, 1.2 * US + first * NS), (1.9 * US + 0.6 * NS, 1.9 * US + second * NS)]
     time, hit, enable = powerdown_waves(highs)
     _, _, high = rules.enable_edges(time, hit, enable, POWERDOWN_STARTS, LEVEL)
     assert high == pytest.approx(longest * NS, abs=0.01 * NS)
 
 
 def test_enable_edges_count_a_pulse_at_power_down_and_a_second_rise():
-    time, hit, enable = powerdown_waves([(3.5 * US + 1.16 * NS, 3.5 * US + 1.99 * NS)])
+    time, hit, enable = powerdown_waves([(0.5 * US + 1.16 * NS, 0.5 * US + 1.99 * NS)])
     assert rules.enable_edges(time, hit, enable, POWERDOWN_STARTS, LEVEL)[0] == 1
-    time, hit, enable = powerdown_waves([(7.5 * US + 0.6 * NS, 7.5 * US + 1.0 * NS),
-                                         (7.5 * US + 1.5 * NS, 7.5 * US + 2.0 * NS)])
+    time, hit, enable = powerdown_waves([(1.9 * US + 0.6 * NS, 1.9 * US + 1.0 * NS),
+                                         (1.9 * US + 1.5 * NS, 1.9 * US + 2.0 * NS)])
     assert rules.enable_edges(time, hit, enable, POWERDOWN_STARTS, LEVEL)[1] == 2
 
 
 def test_enable_edges_refuse_a_run_without_the_cases():
-    time, hit, enable = powerdown_waves([(7.5 * US + 0.6 * NS, 8.6 * US)])
+    time, hit, enable = powerdown_waves([(1.9 * US + 0.6 * NS, 2.2 * US)])
     with pytest.raises(MeasureError):
         rules.enable_edges(time, hit, enable, POWERDOWN_STARTS, LEVEL)
     time, hit, enable = powerdown_waves([])
     with pytest.raises(MeasureError):
-        rules.enable_edges(time, hit, enable, [1.0 * US, 9.5 * US], LEVEL)
+        rules.enable_edges(time, hit, enable, [0.3 * US, 2.6 * US], LEVEL)
