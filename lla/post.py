@@ -92,6 +92,7 @@ def startup(folder, vdd):
     if enable.max() < 0.9 * vdd:
         raise MeasureError("EN never reaches the supply in the startup bench")
     show("hits_correct", sum(verdicts))
+    show("early_rises", len(rules.rises_between(time, out, level_of(vdd), time[0], starts[0])))
     for name, amps in zip(("idd_ramp_ua", "idd_dip50_ua", "idd_dip200_ua", "idd_dip2u_ua"), currents):
         show(name, amps * 1e6)
     ratio = rules.startup_ratio(currents[0], currents[3], all(verdicts))

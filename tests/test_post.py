@@ -122,13 +122,19 @@ def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
     assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
     found = figures(capsys)
     assert found["ratio"] == pytest.approx(1.0) and found["hits_correct"] == 4
-    assert found["idd_ramp_ua"] == pytest.approx(1500)
+    assert found["idd_ramp_ua"] == pytest.approx(1500) and found["early_rises"] == 0
 
     table["hit_out"] = logic_wave(time, hits[:3])
     write_table(tmp_path / "startup.txt", table)
     assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
     found = figures(capsys)
     assert "ratio" not in found and found["hits_correct"] == 3
+
+    table["hit_out"] = logic_wave(time, [(99.5e-6, 99.7e-6)] + hits)
+    write_table(tmp_path / "startup.txt", table)
+    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    assert found["early_rises"] == 1 and found["hits_correct"] == 4
 
 
 def noise_devices(folder, bias=3e-4, tia=4e-4, parts=True, total=None):
