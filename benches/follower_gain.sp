@@ -3,7 +3,7 @@ follower_gain: small-signal gain of the follower alone, IN to OUT
 * follower_gain.sp    Follower gain and bandwidth on the disc load
 * ============================================================================
 
-.param speed=1 units={speed > 0.5 ? 4 : 6} line={speed > 0.5 ? 20u : 10u} vin_level=0.8
+.param speed=1 units={speed > 0.5 ? 4 : 6} r_line={speed > 0.5 ? 60 : 120} vin_level=0.8
 
 * ----------------------------------------------------------------------------
 * Supply, input and bias
@@ -15,9 +15,10 @@ vdda vdda 0 {vdd}
 vsource source 0 {vin_level} ac 1
 xr_source source in 0 sky130_fd_pr__res_high_po w=0.69 l=1.8
 
-* VBN diode of four units fed 20 uA in fast mode and six fed 10 uA in slow
-* mode, for 5 uA and 1.7 uA a sink unit as the bias block sets them
-ibias vdda vbn {line}
+* VBN diode of four units fed about 20 uA in fast mode and six fed about
+* 10 uA in slow mode through a kit resistor, for 5 uA and 1.7 uA a sink unit
+* as the bias block sets them
+xr_line vdda vbn 0 sky130_fd_pr__res_high_po W=0.35 L={r_line}
 xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={4*units} l=1 nf={units}
 + ad={1.16*units} as={1.16*units} pd={8.58*units} ps={8.58*units}
 
