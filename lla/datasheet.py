@@ -19,13 +19,22 @@ from pathlib import Path
 
 from .waveform import MeasureError
 
-SOURCES = {
-    "channel": "TIA, follower and bias extracted, other blocks schematic",
-    "tia": "extracted",
-    "follower": "extracted",
-    "bias": "extracted",
-}
 MODEL_SOURCE = "channel model, from block simulations of the same run"
+
+
+def source_of(config):
+    """Where a configuration's transistor figures come from: which of its cells are extracted."""
+    data = tomllib.loads(Path(config).read_text())
+    cells = data.get("cell", [])
+    if not cells:
+        raise MeasureError(f"{config} lists no cells")
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    drawn_only = [cell["name"] for cell in cells if not cell.get("layout")]
+    if data.get("kind") == "analog" or not drawn_only:
+        return "extracted layout" if len(cells) == 1 else "every block extracted"
+    if not drawn:
+        return "schematic"
+    return f"{', '.join(drawn)} extracted, {', '.join(drawn_only)} schematic"
 
 
 def rows_of(config):
@@ -101,10 +110,13 @@ def rows(config):
         if about not in table:
             raise MeasureError(f"the run of {name} has no row {about!r}")
         entry = table[about]
-        source = MODEL_SOURCE if spec["figure"].startswith("model.") else SOURCES[name]
+        source = MODEL_SOURCE if spec["figure"].startswith("model.") else source_of(config)
         worst = f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "none"
         stretch = " (stretch)" if spec.get("stretch") and "stretch" not in about else ""
-        status = entry["Status"] + ("; out of reach, three attempts recorded" if spec.get("out_of_reach") else "")
+        # signoff words every figure of a configuration of kind models as met "on the schematic",
+        # whichever cells are extracted, so the words are dropped and the source column says it
+        status = entry["Status"].replace(" on the schematic", "")
+        status += "; out of reach, three attempts recorded" if spec.get("out_of_reach") else ""
         out.append([about + stretch, entry["Limit"], entry["Unit"], worst, typical(values, spec["name"]), source, status])
     return out
 

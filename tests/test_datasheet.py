@@ -40,3 +40,24 @@ def test_the_typical_figure_is_the_one_at_tt_by_mode():
     assert datasheet.typical(values, "power") == "fast 3.02, slow 1.37"
     assert datasheet.typical(values, "loop") == "fast 51 to 52"
     assert datasheet.typical(values, "standby") == "not run at tt"
+
+
+@pytest.mark.parametrize("cells, kind, source", [
+    ([("wake", False), ("tia", True), ("disc", False)], "", "tia extracted, wake, disc schematic"),
+    ([("tia", True), ("disc", True)], "", "every block extracted"),
+    ([("tia", False)], "", "schematic"),
+    ([("tia", True)], 'kind = "analog"', "extracted layout"),
+])
+def test_the_source_names_the_extracted_blocks(tmp_path, cells, kind, source):
+    lines = [kind]
+    for name, drawn in cells:
+        lines += ["[[cell]]", f'name = "{name}"', f'schematic = "build/netlist/{name}.spice"']
+        lines += [f'layout = "build/layout/{name}.gds"'] if drawn else []
+    (tmp_path / "block.toml").write_text("\n".join(lines) + "\n")
+    assert datasheet.source_of(tmp_path / "block.toml") == source
+
+
+def test_a_configuration_without_cells_has_no_source(tmp_path):
+    (tmp_path / "block.toml").write_text('kind = "analog"\n')
+    with pytest.raises(MeasureError):
+        datasheet.source_of(tmp_path / "block.toml")
