@@ -62,7 +62,7 @@ test: netlists layout
 	done
 
 # Every bench of the channel at the typical corner, with its figures
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/channel.toml $(BENCHES) --corner tt
 
 # Supply power and standby at every corner, for the datasheet

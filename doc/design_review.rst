@@ -59,8 +59,9 @@ The table lists the failing case, its severity, the fix and its cover.
      - The startup bench gives an 11 fC pulse after each start and prints the
        ratio only when every pulse gives a correct hit, with both currents.
      - start_up row, ``test_startup_post_withholds_the_ratio_after_a_missed_hit``;
-       the planted fault that removes the start-up device is not built yet
-       and stands in signoff/pending
+       the planted fault startup_device_removed (the injection device MS5
+       left out of the schematic and the layout), which fails start_up in
+       the channel and tail_unit_current in the bias block's own run
    * - 5
      - The loop bench lacked the 120 fF pad and the discriminator load, so it
        read 46 to 54 degrees where the channel has 41 to 44.

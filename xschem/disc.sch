@@ -150,19 +150,19 @@ C {lab_pin.sym} 840 -100 0 1 {name=l1087 sig_type=std_logic lab=VSS}
 T {About 9 kOhm on narrow poly, which keeps
 its capacitance low, halved in fast mode} 480 -20 0 0 0.2 0.2 {}
 T {Third stage} 1040 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -560 0 0 {name=MT3 L=1 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -560 0 0 {name=MT3 L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 -590 0 1 {name=l1088 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -560 0 0 {name=l1089 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1160 -530 0 1 {name=l1090 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 1160 -560 0 1 {name=l1091 sig_type=std_logic lab=VDD}
-T {8 units, 80 uA} 1190 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -560 0 0 {name=MT3F L=1 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12 units, 120 uA, which slow mode's
+delay needs more than the first stages} 1190 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -560 0 0 {name=MT3F L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 -590 0 1 {name=l1092 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -560 0 0 {name=l1093 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1360 -530 0 1 {name=l1094 sig_type=std_logic lab=TAIL3_F}
 C {lab_pin.sym} 1360 -560 0 1 {name=l1095 sig_type=std_logic lab=VDD}
-T {16 more in fast mode, where
-Z's slew sets most of the delay} 1390 -600 0 0 0.2 0.2 {}
+T {12 more in fast mode} 1390 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -460 0 0 {name=MS3F L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 -490 0 1 {name=l1096 sig_type=std_logic lab=TAIL3_F}
 C {lab_pin.sym} 1320 -460 0 0 {name=l1097 sig_type=std_logic lab=FAST_B}
