@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Drawn blocks, one Magic script each
-LAYOUTS  := tia follower
+LAYOUTS  := tia follower disc
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
 .PHONY: all netlists layout layout-plots test typical power-corners offset-300 crossings model-sweep plots datasheet clean

@@ -227,27 +227,3 @@ C {lab_pin.sym} 1980 -260 0 0 {name=l1137 sig_type=std_logic lab=HITB}
 C {lab_pin.sym} 2020 -230 0 1 {name=l1138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -260 0 1 {name=l1139 sig_type=std_logic lab=VSS}
 T {Drives a flip-flop clock and 20 fF} 1960 -180 0 0 0.2 0.2 {}
-C {capa.sym} 0 160 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 130 0 1 {name=l1140 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 0 190 0 1 {name=l1141 sig_type=std_logic lab=VSS}
-T {wire estimate} 20 150 0 0 0.15 0.15 {}
-C {capa.sym} 150 160 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 150 130 0 1 {name=l1142 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 150 190 0 1 {name=l1143 sig_type=std_logic lab=VSS}
-T {wire estimate} 170 150 0 0 0.15 0.15 {}
-C {capa.sym} 300 160 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 130 0 1 {name=l1144 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 300 190 0 1 {name=l1145 sig_type=std_logic lab=VSS}
-T {wire estimate} 320 150 0 0 0.15 0.15 {}
-C {capa.sym} 450 160 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 450 130 0 1 {name=l1146 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 450 190 0 1 {name=l1147 sig_type=std_logic lab=VSS}
-T {wire estimate} 470 150 0 0 0.15 0.15 {}
-C {capa.sym} 600 160 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 130 0 1 {name=l1148 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 600 190 0 1 {name=l1149 sig_type=std_logic lab=VSS}
-T {wire estimate} 620 150 0 0 0.15 0.15 {}
-C {capa.sym} 750 160 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 750 130 0 1 {name=l1150 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 750 190 0 1 {name=l1151 sig_type=std_logic lab=VSS}
-T {wire estimate} 770 150 0 0 0.15 0.15 {}
