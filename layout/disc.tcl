@@ -12,6 +12,9 @@ set input_units    ABBAABBAABBA
 set tail_length    1
 set switch_length  0.15
 set mirror_length  0.3
+set mirror_width   1
+set third_width    3
+set inverter_width 1
 set load_width     1
 set load_length    5.25
 set second_width   0.35
@@ -22,7 +25,7 @@ set second_length  4.35
 # fast-mode net)
 set tail_rows {
     {xmt2 {TAIL2 5 TAIL2_F 5} {xms2f 2 TAIL2_F}}
-    {xmt3 {TAIL3 6 TAIL3_F 6} {xms3f 4 TAIL3_F}}
+    {xmt3 {TAIL3 7 TAIL3_F 5} {xms3f 4 TAIL3_F}}
     {xmt  {TAIL 12}           {xmsf 4 TAIL_F}}
     {xmtf {TAIL_F 12}         {}}
 }
@@ -391,8 +394,8 @@ wire metal2 0.15 $inn_join_x [expr {$inn_low - 0.15}] $inn_join_x [expr {$inn_hi
 
 # Each device's gate pads are joined round its left end, so its drain leaves
 # downwards without crossing its own gate. The sources meet on a band.
-proc half {name x} {
-    device $name pfet_01v8 $x $::S $::finger_width $::switch_length 2 {*}$::bare
+proc half {name x w} {
+    device $name pfet_01v8 $x $::S $w $::switch_length 2 {*}$::bare
     set low  [expr {[get $name pad_low] - $::pad_half}]
     set high [expr {[get $name pad_high] + $::pad_half}]
     rect metal1 [expr {$x - 0.45}] $low [expr {$x - 0.13}] $high
@@ -413,8 +416,8 @@ proc lane {x y x_end} {
 }
 
 set links {}
-foreach name {xm3 xm4 xm6 xm5} x $stage_x {
-    dict set links $name [half $name $x]
+foreach name {xm3 xm4 xm6 xm5} x $stage_x w [list $finger_width $finger_width $third_width $third_width] {
+    dict set links $name [half $name $x $w]
 }
 foreach {first last} {xm3 xm4 xm6 xm5} {
     wire metal2 $band_half [expr {[column $first 0] - 0.14}] $mid_middle [expr {[column $last 2] + 0.14}] $mid_middle
@@ -542,19 +545,20 @@ drop $yp_drop $high_lane $load_via
 # ----------------------------------------------------------------------------
 
 # NMOS right under the n-well, gate pads up
-set nmos_y [expr {$nmos_top - 2 - $nmos_diff_open}]
-device xm78 nfet_01v8 $mirror_x $nmos_y 2 $mirror_length 4 botc 0 {*}$bare
+set nmos_y [expr {$nmos_top - $mirror_width - $nmos_diff_open}]
+device xm78 nfet_01v8 $mirror_x $nmos_y $mirror_width $mirror_length 4 botc 0 {*}$bare
 device xmgn nfet_01v8 $nand_n_x [expr {$nmos_top - $finger_width - $nmos_diff}] $finger_width $switch_length 2 {*}$bare
-device xmon nfet_01v8 $output_n_x $nmos_y 2 $switch_length 1 botc 0
+device xmon nfet_01v8 $output_n_x [expr {$nmos_top - $inverter_width - $nmos_diff_open}] $inverter_width $switch_length 1 botc 0
 device xmgp pfet_01v8 $nand_x $S 0.42 $switch_length 2 {*}$bare
 device xmop pfet_01v8 $output_x $S 8 $switch_length 1 topc 0 {*}$bare
 
 # Sources down to a substrate tap, the gate's NMOS through the mirror's
 tap_strip psd psc 1 [expr {$mirror_x - 0.2}] $ground_y $block_width [expr {$ground_y + $ring_width}]
 set source_y [expr {$nmos_top - 1.8}]
+set mirror_source_y [expr {$nmos_top - 0.75}]
 foreach k {0 2 4} {
-    contact [column xm78 $k] $source_y 0
-    rect metal1 [expr {[column xm78 $k] - $column_half}] [expr {$ground_y + 0.1}] [expr {[column xm78 $k] + $column_half}] $source_y
+    contact [column xm78 $k] $mirror_source_y 0
+    rect metal1 [expr {[column xm78 $k] - $column_half}] [expr {$ground_y + 0.1}] [expr {[column xm78 $k] + $column_half}] $mirror_source_y
 }
 contact [column xmgn 0] $source_y 0
 wire metal1 0.15 [column xm78 4] $source_y [column xmgn 0] $source_y
@@ -616,7 +620,7 @@ via23 [finger xmgn 0] $arm_low
 
 # OUT
 set out_high [expr {$S + 1.0}]
-set out_low  [expr {$nmos_top - 1.0}]
+set out_low  [expr {$nmos_top - 0.6}]
 contact [column xmop 1] $out_high
 wire metal2 0.16 [column xmop 1] $out_high $out_x $out_high
 wire metal2 0.15 $out_x $out_low $out_x $out_high

@@ -150,40 +150,40 @@ C {lab_pin.sym} 840 -100 0 1 {name=l1087 sig_type=std_logic lab=VSS}
 T {About 9 kOhm on narrow poly, which keeps
 its capacitance low, halved in fast mode} 480 -20 0 0 0.2 0.2 {}
 T {Third stage} 1040 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -560 0 0 {name=MT3 L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -560 0 0 {name=MT3 L=1 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.0052 nrs=0.0052 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 -590 0 1 {name=l1088 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -560 0 0 {name=l1089 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1160 -530 0 1 {name=l1090 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 1160 -560 0 1 {name=l1091 sig_type=std_logic lab=VDD}
-T {12 units, 120 uA, which slow mode's
+T {14 units, 140 uA, which slow mode's
 delay needs more than the first stages} 1190 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -560 0 0 {name=MT3F L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -560 0 0 {name=MT3F L=1 W=40 nf=10 mult=1 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 -590 0 1 {name=l1092 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -560 0 0 {name=l1093 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1360 -530 0 1 {name=l1094 sig_type=std_logic lab=TAIL3_F}
 C {lab_pin.sym} 1360 -560 0 1 {name=l1095 sig_type=std_logic lab=VDD}
-T {12 more in fast mode} 1390 -600 0 0 0.2 0.2 {}
+T {10 more in fast mode} 1390 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -460 0 0 {name=MS3F L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 -490 0 1 {name=l1096 sig_type=std_logic lab=TAIL3_F}
 C {lab_pin.sym} 1320 -460 0 0 {name=l1097 sig_type=std_logic lab=FAST_B}
 C {lab_pin.sym} 1360 -430 0 1 {name=l1098 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 1360 -460 0 1 {name=l1099 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -420 0 0 {name=M5 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -420 0 0 {name=M5 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -450 0 1 {name=l1100 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 1020 -420 0 0 {name=l1101 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 1060 -390 0 1 {name=l1102 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1060 -420 0 1 {name=l1103 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -420 0 0 {name=M6 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -420 0 0 {name=M6 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -450 0 1 {name=l1104 sig_type=std_logic lab=TAIL3}
 C {lab_pin.sym} 1220 -420 0 0 {name=l1105 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 1260 -390 0 1 {name=l1106 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1260 -420 0 1 {name=l1107 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -260 0 0 {name=M7 L=0.3 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -260 0 0 {name=M7 L=0.3 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -290 0 1 {name=l1108 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1220 -260 0 0 {name=l1109 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1260 -230 0 1 {name=l1110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 -260 0 1 {name=l1111 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -260 0 0 {name=M8 L=0.3 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -260 0 0 {name=M8 L=0.3 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -290 0 1 {name=l1112 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1020 -260 0 0 {name=l1113 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1060 -230 0 1 {name=l1114 sig_type=std_logic lab=VSS}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 2020 -450 0 1 {name=l1132 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -420 0 0 {name=l1133 sig_type=std_logic lab=HITB}
 C {lab_pin.sym} 2020 -390 0 1 {name=l1134 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2020 -420 0 1 {name=l1135 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -260 0 0 {name=MON L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -260 0 0 {name=MON L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -290 0 1 {name=l1136 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1980 -260 0 0 {name=l1137 sig_type=std_logic lab=HITB}
 C {lab_pin.sym} 2020 -230 0 1 {name=l1138 sig_type=std_logic lab=VSS}
