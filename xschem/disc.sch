@@ -188,8 +188,8 @@ C {lab_pin.sym} 1060 -290 0 1 {name=l1112 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1020 -260 0 0 {name=l1113 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1060 -230 0 1 {name=l1114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 -260 0 1 {name=l1115 sig_type=std_logic lab=VSS}
-T {L=0.3 keeps the mirror's offset
-share under 1.5 mV at the input} 1000 -180 0 0 0.2 0.2 {}
+T {Narrow fingers keep MIR and Z light,
+and L=0.3 holds the mirror's offset share} 1000 -180 0 0 0.2 0.2 {}
 T {Wide pair for gain at Z. Z rises on a hit and rests near VSS, so with the
 tails parked in sleep it stays low and gives no HIT.} 1000 -100 0 0 0.2 0.2 {}
 T {ARM gate and output} 1600 -660 0 0 0.3 0.3 {}

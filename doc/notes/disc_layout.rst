@@ -58,12 +58,37 @@ base and fast-mode tails of a stage share one row, and each drain switch
 stands at the left end of its row, where FAST_B comes up from the local
 inverter.
 
-2. Sign-off
+2. Third stage and output sizes
+-------------------------------
+
+The drawn wiring first cost 52 to 70 ps in fast mode and 87 to 126 ps in
+slow mode, and the capacitance of Z, YN and MIR cost the most per
+femtofarad. The third stage and the output devices were therefore resized
+as listed below, while the input pair, the loads and the first two stages
+are unchanged.
+
+======  ===================  ===================
+Device  Before               Now
+======  ===================  ===================
+M5, M6  pfet 8/0.15, nf=2    pfet 6/0.15, nf=2
+M7, M8  nfet 4/0.3, nf=2     nfet 2/0.3, nf=2
+MON     nfet 2/0.15          nfet 1/0.15
+MT3     12 units, 120 uA     14 units, 140 uA
+MT3F    12 units             10 units
+======  ===================  ===================
+
+The narrower mirror takes about half of its gate capacitance off MIR and of
+its drain capacitance off Z, and it alone is worth about 30 ps in each mode.
+The narrower M5 and M6 load YN and YP less, and the smaller MON loads HITB
+less. Fast mode keeps 240 uA in the third stage, and slow mode gains 20 uA.
+The ARM gate keeps MGN1 and MGN2 at 4 um, because MGN1 at 2 or 6 um gave a
+longer delay.
+
+3. Sign-off
 -----------
 
-``signoff run signoff/disc.toml -j 2`` ended in SIGNOFF FAIL, because both
-delay rows are missed at ss_cold and ss_hot. The drawn checks passed, with
-the results below.
+``signoff run signoff/disc.toml -j 2`` ends in SIGNOFF PASS, with the
+results below.
 
 =========================  ==========================================
 Check                      Result
@@ -71,62 +96,53 @@ Check                      Result
 DRC                        0 errors (KLayout deck and Magic full rules)
 LVS                        match, 37 devices and 8 ports
 Area                       1991 um2 (39.3 by 50.6 um)
-Wiring capacitance         357 fF
+Wiring capacitance         355 fF
 =========================  ==========================================
 
 The rows read the delay from INP crossing INN to OUT rising, for INP ramped
 at 0.1 mV/ps from 20 mV below INN to 30 mV above it
 (``benches/disc_delay.sp``). VBP comes from a diode of two tail units fed
-by a res_high_po, which sets the base tails to 248, 100 and 80 uA at tt in
-an operating point of the schematic. The table gives the figures of the
-extracted layout beside those of the schematic.
+by a res_high_po. The extracted layout gives the figures below.
 
-=========  ===============  ===============  ===============  ===============
-Corner     Fast, layout     Fast, schematic  Slow, layout     Slow, schematic
-=========  ===============  ===============  ===============  ===============
-tt         347.3 ps         289.0 ps         523.0 ps         421.2 ps
-ss_cold    417.4 ps         350.1 ps         629.5 ps         506.5 ps
-ss_hot     429.9 ps         359.4 ps         646.5 ps         520.4 ps
-ff_hot     280.1 ps         228.4 ps         440.5 ps         353.5 ps
-=========  ===============  ===============  ===============  ===============
-
-The layout adds 52 to 70 ps in fast mode and 87 to 126 ps in slow mode. The
-schematic no longer carries the 2 fF wire estimates on XN, XP, YN, YP, MIR
-and Z. With them, the same bench gives 379 ps and 558 ps at ss_cold.
+=========  ===============  ===============
+Corner     Fast             Slow
+=========  ===============  ===============
+tt         307.6 ps         430.5 ps
+ss_cold    379.2 ps         516.6 ps
+ss_hot     382.2 ps         530.1 ps
+ff_hot     226.7 ps         352.6 ps
+=========  ===============  ===============
 
 The extracted wiring capacitance of the high-impedance nets is given below,
-with the delay that each net's capacitors add at ss_cold in fast mode, found
-by removing them from the extracted netlist.
+with the delay that each net's capacitors add at ss_hot in fast mode, found
+by removing them from the netlist extracted in that run.
 
 ======  ==========  ==================  ================
-Net     Wiring      Largest share       Delay at ss_cold
+Net     Wiring      Largest share       Delay at ss_hot
 ======  ==========  ==================  ================
-XN      9.75 fF     3.57 fF to TAIL     16.4 ps
-XP      8.74 fF     3.39 fF to TAIL     10.3 ps
-YN      4.18 fF     1.06 fF to VSS      17.1 ps
-YP      3.65 fF     0.94 fF to VSS      11.9 ps
-MIR     2.78 fF     0.90 fF to VSS      5.5 ps
-Z       2.38 fF     0.57 fF to TAIL3    24.3 ps
-HITB    2.38 fF     0.77 fF to VDD      10.5 ps
-OUT     2.21 fF     1.08 fF to VDD      3.4 ps
+XN      9.74 fF     3.57 fF to TAIL     16.2 ps
+XP      8.74 fF     3.39 fF to TAIL     10.6 ps
+YN      4.02 fF     1.05 fF to VSS      16.8 ps
+YP      3.47 fF     0.95 fF to VSS      11.9 ps
+MIR     2.42 fF     0.77 fF to VSS      5.8 ps
+Z       2.11 fF     0.51 fF to VDD      24.1 ps
+HITB    2.35 fF     0.77 fF to VDD      12.1 ps
+OUT     1.92 fF     1.08 fF to VDD      3.2 ps
 ======  ==========  ==================  ================
 
 Much of this capacitance lies inside the devices. One drain column of the
 input pair, with its contact and no wire, extracts 0.77 fF, 0.48 fF of it to
 the source columns beside it, so each of XN and XP carries about 4.6 fF
-before any wiring. A drain column of the second or third stage carries about
-0.8 fF. Adding only these device capacitances and short wires to the
-schematic as capacitors to VSS (5.5 fF on XN and XP, 1.2 to 1.5 fF on the
-other nets) gives 394 ps and 576 ps at ss_hot. The rows therefore leave
-almost no room for the wiring and the couplings between the stages, of which
-Z's couplings to YN, MIR and HITB cost the most per femtofarad.
+before any wiring. Z's couplings to YN, MIR and HITB still cost the most
+per femtofarad, because those nets move against Z during a hit.
 
-3. Dead third-stage tail
+4. Dead third-stage tail
 ------------------------
 
 MT3's gate was tied to VDD in the schematic and in the layout of a copy of
 the worktree outside the repository, which was rebuilt with ``make netlists
-layout``. There ``signoff sim signoff/disc.toml disc_delay -j 2`` gave the
+layout``. This copy had the earlier sizes (MT3 and MT3F of 12 fingers each,
+M5 and M6 of 8 um, M7 and M8 of 4 um). There ``signoff sim signoff/disc.toml disc_delay -j 2`` gave the
 figures below.
 
 =========  ===============  ==================
@@ -143,12 +159,37 @@ fails at every corner. In fast mode MT3F's units still feed the third stage,
 and the delay is 30 to 36 ps longer than that of the intact layout, so the
 fast row alone would not catch the fault at tt and ff_hot.
 
-4. In the channel
+5. In the channel
 -----------------
 
-``signoff/channel.toml`` now simulates the extracted discriminator, with the
-TIA and the follower extracted as before. The hit bench at ss_cold gave a
-correct hit on 11 fC in both modes, with a discriminator delay of 419.9 ps in
-fast mode and 667.0 ps in slow mode. The schematic with its wire estimates
-gave about 361 ps and 571 ps there. At the same corner the 6 fC stretch hit
-is missed in slow mode.
+``signoff/channel.toml`` simulates the extracted discriminator, with the
+TIA and the follower extracted as well. ``signoff sim signoff/channel.toml
+hit --corner ss_cold,ss_hot`` gives a correct hit on 11 fC in both modes,
+with the discriminator delays below.
+
+=========  ===============  ===============
+Corner     Fast             Slow
+=========  ===============  ===============
+ss_cold    383.1 ps         556.9 ps
+ss_hot     375.9 ps         553.1 ps
+=========  ===============  ===============
+
+Before the resizing, the same bench gave about 420 ps in fast mode and 618
+to 623 ps in slow mode, and the 6 fC stretch hit was missed in slow mode at
+ss_cold. It is now hit at both corners in both modes.
+
+The offset and power rows of the channel were run on the same layout. The
+offset sigma over 30 mismatch samples is given below.
+
+=========  ===============  ===============
+Corner     Fast             Slow
+=========  ===============  ===============
+ff_hot     3.42 mV          3.17 mV
+ss_hot     3.17 mV          3.04 mV
+=========  ===============  ===============
+
+Before the resizing the sigma at ff_hot was about 3.7 mV in fast mode and
+3.1 mV in slow mode, so the narrower mirror has not raised it. The channel
+power at tt is 1.473 mW in slow mode (1.436 mW before, with a limit of
+1.5 mW) and 3.817 mW in fast mode. The two added base units of the third
+stage take most of the slow mode's remaining supply current.
