@@ -44,6 +44,8 @@ Fix
   brought the fast-mode offset sigma from 4.5 to 3.7 mV.
 - The third stage's base tail runs 120 uA, because the slow-mode delay was
   602 ps at ss_cold with 80 uA once the bias and wake blocks were extracted.
+  For the drawn layout it was raised to 140 uA and its fast units lowered to
+  100 uA (``disc_layout.rst``, section 2).
 
 Steps
 -----
