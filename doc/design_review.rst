@@ -215,3 +215,93 @@ The table lists the failing case, its severity, the fix and its cover.
        (doc/notes/arm_race.rst).
      - rows arm_pulse (1 ns or more) and hit_runts (none) of the arm bench,
        with the SPEED edge from 0.2 ns before to 0.6 ns after ARM rises
+
+4. Review of the drawn core and of the plan beyond the specification
+=====================================================================
+
+The channel with the TIA and follower drawn and extracted, the three-stage
+discriminator and the model were read and simulated once more, and the plan
+for the work beyond the specification was read against the landed circuit.
+The failing cases below are as measured on the landed tree where a bench
+could run them (the powerdown bench on the drawn core), and as estimated by
+the review otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - HIT pulsed at every power-down in fast mode. With FOUT at rest, HIT
+       rose to the full supply 0.99 ns after EN fell and fell at 1.83 ns at
+       tt, and from 0.79 to 1.65 ns at ff_hot (powerdown bench on the drawn
+       core). SLEEP parked the discriminator's tails while the stretched ARM
+       was still high, and no bench looked at HIT while EN fell or was low.
+     - high
+     - ARM is the NOR of the stretched ARM_N and EN_B, so it falls at once
+       when EN falls, two gates before SLEEP moves a bias line. Z now rests
+       low, so parked tails give no hit (doc/notes/powerdown.rst).
+     - powerdown bench, rows powerdown_false_edges, powerdown_flight_rises,
+       powerdown_high_after and powerdown_hits, every corner, both modes;
+       row startup_quiet on the supply ramp, which stands in signoff/pending
+   * - 18
+     - The discriminator drew 420 uA in both modes and its VBN port was
+       unused, where the specification has SPEED scale it. The fast-mode
+       delay row (550 ps at ss_cold against 400 ps) was called out of reach
+       for a slow-mode power reason that did not apply to fast mode.
+     - high
+     - Fast-mode tail units per stage, load halves shorted in fast mode,
+       Z rising into the ARM NAND, a wider input pair, and a 120 uA third
+       stage in slow mode (doc/notes/disc_speed.rst). The out_of_reach key
+       is withdrawn.
+     - rows disc_delay_fast and disc_delay_slow of the channel and of the
+       discriminator's own configuration; power rows; offset row in both
+       modes; mode rows
+   * - 19
+     - The drawn blocks' rows passed a broken block. The follower's row was
+       its gain at 1 kHz, which 0.845 to 0.892 still met with the sink's
+       gate on VSS (run on a copy), and the TIA's bench biased it from ideal
+       current sources.
+     - medium
+     - The follower's row is its bandwidth, the TIA is biased through kit
+       resistors, and the bias, wake and discriminator blocks got rows of
+       the same kind (doc/notes/block_rows.rst).
+     - each block's configuration of kind analog, with the broken copies
+       recorded in the blocks' notes
+   * - 20
+     - CI took 27 min 26 s on a clean clone with 8 cores, half of it the
+       offset row, and three more drawn blocks would take it past 30 min.
+     - medium
+     - The offset bench is a trip-point search of 14 operating points a
+       sample instead of an 80-point sweep, with the same sigma on the same
+       seeds within 0.004 mV (doc/notes/offset_search.rst).
+     - the offset row; CI wall time in the closing note
+   * - 21
+     - The generated datasheet read "met on the schematic" where blocks
+       were extracted, and row 4 of this table still called the start-up
+       fault unbuilt.
+     - low
+     - The datasheet generator names each figure's source from the
+       configuration's cells, and row 4 names the fault.
+     - doc/datasheet_rows.rst, tests/test_datasheet.py
+   * - 22
+     - Doubling the discriminator's tails in fast mode on the same loads
+       would double each stage's output level, put the input pair in triode
+       and leave the next tail without headroom at 1.71 V (estimate).
+     - high
+     - The lower half of each load is shorted in fast mode, so I times R
+       stays put.
+     - fast-mode hit and delay rows at ss_cold
+   * - 23
+     - With the discriminator's current switched by SPEED, a SPEED edge with
+       EN high would step its bias while the stretched ARM is still high
+       (estimate: a false pulse of up to about 2 ns).
+     - high
+     - FAST is SPEED delayed to the end of KICK, after ARM has fallen.
+     - mode bench with a 10 ps grid round both SPEED edges and a 40 fC pulse
+       in flight at each, rows mode_change, mode_hits, mode_flight and
+       mode_fast_armed (no FAST edge while ARM is high)
