@@ -70,8 +70,8 @@ power-corners: netlists
 	signoff sim signoff/channel.toml power standby --corner tt,ss_cold,ss_hot,ff_hot
 
 # Offset sigma on 300 seeded samples at the worst corner and mode of the 30-sample row
-OFFSET_CORNER ?= ss_hot
-OFFSET_SPEED  ?= 0
+OFFSET_CORNER ?= ff_hot
+OFFSET_SPEED  ?= 1
 offset-300: netlists layout
 	signoff sim signoff/channel.toml offset --corner $(OFFSET_CORNER) --at speed=$(OFFSET_SPEED) \
 	    --samples 300 --out build/offset-300

@@ -37,11 +37,12 @@ save v(hit) v(vth) v(fout) v(tout_drive)
 set wr_singlescale
 set wr_vecnames
 
-* Offset: VTH swept 8 mV either side of the FOUT rest level, in 0.2 mV steps
+* Offset: VTH swept 16 mV either side of the FOUT rest level, in 0.2 mV steps.
+* The nominal offset reaches +8.5 mV at ff_hot in fast mode.
 op
 let fout_rest = v(fout)
-let low = fout_rest - 0.008
-let high = fout_rest + 0.008
+let low = fout_rest - 0.016
+let high = fout_rest + 0.016
 let vth_set = fout_rest + 0.02
 set vth_value = $&vth_set
 print fout_rest

@@ -19,26 +19,28 @@ particle. It is built in SKY130 with 1.8 V devices only.
 - nfet_01v8_lvt source follower, since the TIA output rests near one
   gate-source voltage.
 - Continuous-time discriminator: regular-Vt PMOS input pair, two further
-  gain stages without a latch, an output inverter; HIT is gated by ARM.
+  gain stages without a latch, and an ARM NAND with an output inverter.
+  Its tails double in fast mode, with half of each resistor load shorted so
+  that every stage keeps its levels.
 - Self-biased constant-gm reference with its start-up, feeding every stage.
-- SPEED selects the TIA current, 1 mA (fast) or 200 uA (slow), and the
-  follower's sink with it.
+- SPEED selects the TIA current, 1 mA (fast) or 200 uA (slow), and scales
+  the follower's sink and the discriminator with it.
 - EN power-pulses the channel: in sleep every bias line is parked at the rail
   that turns its devices off and the channel draws leakage alone; it gives a
-  correct hit about 150 ns after EN rises.
+  correct hit about @@WAKE@@ ns after EN rises. HIT is held low before any
+  bias line moves when EN falls.
 
-The figure below gives the blocks and the nets between them. The TIA and the
-follower are drawn (section 9); the wake, bias and discriminator blocks are
-schematics.
+The figure below gives the blocks and the nets between them. Every block is
+drawn (section 9).
 
 ::
 
                   EN   SPEED                                   VTH
                    |     |                                      |
-                +--v-----v--+  SLEEP, ARM                       |
+                +--v-----v--+  SLEEP, ARM, FAST                 |
                 |   wake    |----------------------------+      |
                 +-----------+                            |      |
-                +-----------+  VBP_TIA, VBP_TIA4, VCAS   |  VBN |  VBP, VBN, ARM
+                +-----------+  VBP_TIA, VBP_TIA4, VCAS   |  VBN |  VBP, FAST, ARM
                 |   bias    |-------+-------------+------+------+------+
                 +-----------+       |             |             |      |
     pad            +----------------v--+   +------v---+   +-----v------v--+
@@ -129,10 +131,10 @@ The tables below give one line per row of the sign-off configurations: the
 specification's rows (from its locked limits) and the project's own. The worst
 figure, its corner and the status are as ``signoff run`` judged them in the
 whole run named in the first line; the typical figure is the same run's at tt.
-In the channel's rows the TIA and follower are extracted from their layouts
-(capacitance only) and the wake, bias and discriminator blocks are
-schematics with junction areas and estimated wire loads. A row whose figure
-starts with the model bench is the channel model's, held to that channel.
+In the channel's rows every block is extracted from its layout (capacitance
+only), and the upper level adds its wire estimates between blocks. The source
+column names this for each configuration. A row whose figure starts with the
+model bench is the channel model's, held to that channel.
 
 .. include:: datasheet_rows.rst
 
@@ -149,12 +151,18 @@ channel.
    settle through the DAC's 10 kOhm and 1 pF.
 3. Raise EN. The wake block holds ARM low through SETTLE while the reference
    and the lines settle, then arms the discriminator. The first correct hit
-   on 11 fC comes 150 ns after EN at the worst corner (wake row).
+   on 11 fC comes @@WAKE@@ ns after EN at the worst corner (wake row).
 4. SPEED may also change with EN high, if VTH for the new mode is written
    within 20 ns of the SPEED edge: a SPEED edge starts SETTLE again, ARM
    holds HIT low, and the mode rows show no false and no missed hit. A SPEED
    edge near the end of SETTLE stretches ARM rather than cutting it (rows
-   arm_pulse and hit_runts).
+   arm_pulse and hit_runts). The discriminator's currents follow SPEED
+   through FAST, SPEED delayed to the end of the SETTLE kick, so they step
+   only while ARM is low (row mode_fast_armed).
+5. EN may fall at any time. ARM falls one gate after EN, before SLEEP parks
+   any bias line, so HIT gives no edge at rest. A pulse in flight may lose its
+   hit or have it cut short, but gives no second edge, and HIT is low within
+   5 ns (powerdown rows).
 
 The wake-up curve below is the woken train of the wake bench at tt: EN rises
 at 20 ns and a sensor pulse comes every 25 ns.
@@ -165,39 +173,17 @@ at 20 ns and a sensor pulse comes every 25 ns.
 ====================================
 
 Supply power is specified at tt. The power and standby benches were also run
-at every corner (``make power-corners``, TIA and follower extracted), which
-gave the table below.
+at every corner (``make power-corners``, every block extracted), which gave
+the table below.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Fast
-     - Slow
-     - Standby, EN low
-   * - tt, 1.80 V, 27 C
-     - 3.02 mW
-     - 1.37 mW
-     - 0.002 uA
-   * - ss_cold, 1.71 V, -20 C
-     - 2.08 mW
-     - 0.95 mW
-     - 0.0002 uA
-   * - ss_hot, 1.71 V, 85 C
-     - 2.90 mW
-     - 1.28 mW
-     - 0.005 uA
-   * - ff_hot, 1.89 V, 85 C
-     - 4.51 mW
-     - 2.03 mW
-     - 0.29 uA
+@@POWER_RST@@
 
 7. Timing curves
 ================
 
 The curves in this section come from ``make plots``: the hit and jitter
 benches at 8, 11 and 40 fC and the loop, model and wake benches, all at tt
-with the TIA and the follower extracted.
+with every block extracted.
 
 FOUT and HIT for an 11 fC hit in both modes, with 10 ps steps over the pulse:
 
@@ -249,66 +235,54 @@ held within a quarter of Rf by the row tia_transimpedance.
 
 The table in doc/model_sweep.rst, generated by ``make model-sweep``, gives the
 fitted parameters at every corner and mode with the model's jitter and walk
-from 2 to 40 fC beside the transistor points at 8, 11 and 40 fC. In that run
-the peak error is 0.04 to 0.80% in fast mode and 2.0 to 4.2% in slow mode. At
-11 fC the model's HIT arrival is within 2 ps of the channel's in fast mode and
-15 to 44 ps early in slow mode. In fast mode the model's jitter is 1 to 8%
-above the transistors' and its walk within 3% of theirs. In slow mode its
-jitter at 8 and 11 fC is 7 to 12% above theirs (-5 to 3% at 40 fC) and its
-walk 6 to 17% above, because the
-transistors' FOUT peak grows during the pulse by 2 to 4% more than any linear
-model of the AC response gives (doc/notes/model_fit.rst).
+from 2 to 40 fC beside the transistor points at 8, 11 and 40 fC. It was
+generated on the drawn core before the discriminator followed SPEED and was
+not generated again for this design. In the whole run of section 4 the
+model's FOUT peak at 11 fC is within @@MODEL_FAST@@ of the transistors in fast
+mode and @@MODEL_SLOW@@ in slow mode, where the transistors' FOUT peak grows
+during the pulse by more than any linear model of the AC response gives
+(doc/notes/model_fit.rst).
 
 9. Layout
 =========
 
-The TIA and the follower are drawn by one Magic script each (layout/), which
-places the kit's device generators and wires them with plain paint and vias.
-Both are DRC-clean and match their schematics in their own sign-off
-configurations, and every bench of the channel simulates them extracted. The
-table gives their size as signoff extracted it.
+Every block is drawn by one Magic script (layout/), which places the kit's
+device generators and wires them with plain paint and vias. Each is DRC-clean
+and matches its schematic in its own sign-off configuration, whose one or two
+rows a broken block fails, and every bench of the channel simulates all five
+extracted. The table gives their size as signoff extracted it.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Area
-     - Wiring capacitance
-     - Notes
-   * - tia
-     - 653 um2
-     - 128 fF
-     - input device with a dummy finger at each end and its own substrate
-       ring; Rf a straight res_high_po strip between two dummy strips; Cf a
-       MIM capacitor over Rf's FB end; PMOS loads in one n-well with rings
-   * - follower
-     - 490 um2
-     - 64 fF
-     - one p+ ring round the cell; the sink has a dummy finger at each end
+@@AREAS_RST@@
 
 .. image:: plots/tia_layout.png
 
 .. image:: plots/follower_layout.png
+
+.. image:: plots/bias_layout.png
+
+.. image:: plots/wake_layout.png
+
+.. image:: plots/disc_layout.png
 
 10. Special cases
 =================
 
 Crossings. Each block's shortest bench was run at the crossings of the ranges
 (ff at 1.71 V and 85 C, ff at 1.89 V and -20 C, ss with low passives, ff with
-high passives; ``make crossings``, recorded in doc/crossings.rst). No block
-stops working there. The TIA loop keeps 45.3 degrees at ss transistors with
-low passives in slow mode at -20 C, the 6 fC stretch hit is missed there, and
-the fast-mode discriminator delay is over its budget there as at the slow
-sign-off corners.
+high passives; ``make crossings``, recorded in doc/crossings.rst) on the
+drawn core before the discriminator followed SPEED. No block stopped working
+there, and the TIA loop kept 45.3 degrees at ss transistors with low passives
+in slow mode at -20 C. These runs were not made again for this design.
 
-Offset on 300 samples. The offset row's worst corner and mode, ss_hot in
-slow mode, run on 300 seeded samples (``make offset-300``) gives a sigma of
-3.66 mV against the 5 mV limit.
+Offset on 300 samples. The offset row's worst corner and mode, @@OFF300_WHERE@@,
+run on 300 seeded samples (``make offset-300``) gives a sigma of
+@@OFF300_SIGMA@@ against the 5 mV limit, with a mean of @@OFF300_MEAN@@.
 
 Planted faults. Each configuration carries faults that signoff plants in a
-copy and must see fail: the start-up device of the bias block left out (fails
-start_up), Rf drawn at half its length in the TIA's schematic and layout
-(moves the model's fitted R_T to 2.2 to 3.0 kOhm and fails
+copy and must see fail: the start-up device of the bias block left out of its
+schematic and layout (fails start_up in the channel and tail_unit_current in
+the bias block's own run), Rf drawn at half its length in the TIA's schematic
+and layout (moves the model's fitted R_T to @@RF_FAULT@@ and fails
 tia_transimpedance), and a via left out of the follower's layout (fails
 LVS).
 
@@ -317,18 +291,15 @@ LVS).
 
 The list below is signoff/pending, which CI prints.
 
-- Fast-mode discriminator delay (the project's own 400 ps budget from FOUT's
-  crossing to HIT at 11 fC): 550 ps at ss_cold, 444 ps at tt. Three design
-  attempts are recorded with the row (doc/attempts/, and the note
-  doc/notes/disc_charge_margin.rst); the
-  one that came near (443 ps at ss_hot) doubled the discriminator's current,
-  which the slow-mode power budget does not allow, since the discriminator's
-  current does not scale with SPEED. The row is printed as unmet with its
-  best figure. The specification's jitter rows, which the delay serves, are
-  met with a margin of four or more.
-- Bias-line noise (stretch row bias_noise_share): the bias block carries 23 to
-  35% of the FOUT noise power. VBP_TIA is filtered; the VBN and VCAS lines
-  and the reference core are not.
-- The channel model is 2.0 to 4.2% below the transistors on the slow-mode
-  FOUT peak, inside its 10% row and over its 3% aim at ss_cold and ss_hot
+- HIT during a slow supply ramp (row startup_quiet): with EN high through a
+  100 us ramp, HIT rises once or twice at a supply of 0.8 to 1.17 V, where
+  ARM is already high and the discriminator's first stages have no headroom.
+  Three attempts inside the discriminator are recorded (doc/attempts/), and
+  a detector that holds ARM low until the supply reaches about 1.3 V is the
+  fix that remains (doc/notes/supply_ramp.rst).
+- Bias-line noise (stretch row bias_noise_share): the bias block carries
+  @@NOISE_SHARE@@ of the FOUT noise power. VBP_TIA is filtered; the VBN and
+  VCAS lines and the reference core are not.
+- The channel model is below the transistors on the slow-mode FOUT peak by
+  more than its 3% aim at the slow corners, inside its 10% row
   (doc/notes/model_fit.rst).

@@ -255,7 +255,7 @@ the review otherwise.
        for a slow-mode power reason that did not apply to fast mode.
      - high
      - Fast-mode tail units per stage, load halves shorted in fast mode,
-       Z rising into the ARM NAND, a wider input pair, and a 120 uA third
+       Z rising into the ARM NAND, a wider input pair, and a 140 uA third
        stage in slow mode (doc/notes/disc_speed.rst). The out_of_reach key
        is withdrawn.
      - rows disc_delay_fast and disc_delay_slow of the channel and of the

@@ -86,3 +86,6 @@ The delay is set by the 0.1 mV/ps slope of FOUT through a chain whose
 gain-bandwidth is limited by the area of the input pair and by the slow-mode
 power, which the discriminator shares because its current does not scale with
 SPEED.
+
+The discriminator was later made to follow SPEED, which brought the fast-mode
+delay within its budget (doc/notes/disc_speed.rst).

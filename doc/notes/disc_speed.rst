@@ -26,7 +26,7 @@ Fix
 - Each stage has a base tail and a fast-mode unit set on the same VBP. The
   fast units join their stage through a PMOS switch in the drain, so VBP sees
   no step when they switch. Fast mode runs 480, 200 and 240 uA in the three
-  stages, slow mode 240, 100 and 120 uA.
+  stages, slow mode 240, 100 and 140 uA.
 - Each resistor load is two halves in series. FAST shorts the lower half to
   VSS through an NMOS switch, so a stage whose current doubles keeps its I
   times R and its output level, and the next stage keeps its headroom at
@@ -42,10 +42,11 @@ Fix
 - The input pair grew from 32 to 48 um (12 um2 a device). The wider pair has
   more gm at the same current, which divides the later stages' offsets, and
   brought the fast-mode offset sigma from 4.5 to 3.7 mV.
-- The third stage's base tail runs 120 uA, because the slow-mode delay was
-  602 ps at ss_cold with 80 uA once the bias and wake blocks were extracted.
-  For the drawn layout it was raised to 140 uA and its fast units lowered to
-  100 uA (``disc_layout.rst``, section 2).
+- The third stage's base tail was raised from 80 uA to 120 uA, because the
+  slow-mode delay was 602 ps at ss_cold with 80 uA once the bias and wake
+  blocks were extracted. With the discriminator drawn it was raised to
+  140 uA, its fast units lowered to 100 uA, and its pair and mirror narrowed
+  (doc/notes/disc_layout.rst, section 2).
 
 Steps
 -----
