@@ -279,7 +279,9 @@ the review otherwise.
      - The offset bench is a trip-point search of 14 operating points a
        sample instead of an 80-point sweep, with the same sigma on the same
        seeds within 0.004 mV (doc/notes/offset_search.rst).
-     - the offset row; CI wall time in the closing note
+     - the offset row, 57 of about 430 run-minutes of the channel's whole
+       run; CI still took 58 min on a clean clone with 8 cores, over the
+       30-minute aim, with the wake bench the largest share (README)
    * - 21
      - The generated datasheet read "met on the schematic" where blocks
        were extracted, and row 4 of this table still called the start-up
