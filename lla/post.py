@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, rules
-from .waveform import (MeasureError, column, crossings, one_pulse, pulse_charges, pulse_starts, read_points,
+from .waveform import (MeasureError, column, edges, one_pulse, pulse_charges, pulse_starts, read_points,
                        read_table, supply, value_at, window)
 
 
@@ -151,8 +151,7 @@ def mode(folder, vdd):
     table = read_table(folder / "mode.txt")
     time, out = column(table, "time"), column(table, "hit_out")
     starts = pulse_starts(time, column(table, "sensor"))
-    speed_edges = sorted(list(crossings(time, column(table, "speed_in"), level_of(vdd), "rise")) +
-                         list(crossings(time, column(table, "speed_in"), level_of(vdd), "fall")))
+    speed_edges = edges(time, column(table, "speed_in"), level_of(vdd))
     if len(speed_edges) != 2:
         raise MeasureError(f"SPEED changes {len(speed_edges)} times in the mode bench, not twice")
     flight = [start for start in starts if any(0 <= edge - start <= rules.FLIGHT for edge in speed_edges)]
@@ -174,8 +173,8 @@ def powerdown(folder, vdd):
     time, out, enable = column(table, "time"), column(table, "hit_out"), column(table, "en_in")
     starts = pulse_starts(time, column(table, "sensor"))
     false_edges, flight_rises, high_after = rules.enable_edges(time, out, enable, starts, level_of(vdd))
-    edges = list(crossings(time, enable, level_of(vdd), "rise")) + list(crossings(time, enable, level_of(vdd), "fall"))
-    quiet = [start for start in starts if not any(start - 0.4e-6 <= edge <= start + rules.RELEASE for edge in edges)]
+    enable_edges = edges(time, enable, level_of(vdd))
+    quiet = [start for start in starts if not any(start - 0.4e-6 <= edge <= start + rules.RELEASE for edge in enable_edges)]
     if len(quiet) < 2:
         raise MeasureError(f"the powerdown bench holds {len(quiet)} pulses away from EN edges, not two")
     correct = sum(rules.hit_correct(time, out, start, level_of(vdd), quiet_from=max(start - 0.4e-6, time[0]))[0]

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from .waveform import MeasureError, average, crossings, value_at, window
+from .waveform import MeasureError, average, crossings, edges, value_at, window
 
 QUIET_BEFORE = 1e-6       # hit bench: HIT low for this long before the pulse
 HIT_WINDOW   = 10e-9      # one rising edge within this of the pulse start
@@ -225,8 +225,7 @@ def false_and_missed(time, hit, starts, level):
 
 def switched_while_high(time, switched, enable, level):
     """Edges of switched, either way, at which enable is high."""
-    edges = list(crossings(time, switched, level, "rise")) + list(crossings(time, switched, level, "fall"))
-    return sum(1 for edge in edges if value_at(time, enable, edge) > level)
+    return sum(1 for edge in edges(time, switched, level) if value_at(time, enable, edge) > level)
 
 
 def enable_edges(time, hit, enable, starts, level):
@@ -239,7 +238,6 @@ def enable_edges(time, hit, enable, starts, level):
     hit_falls = crossings(time, hit, level, "fall")
     enable_falls = crossings(time, enable, level, "fall")
     enable_rises = crossings(time, enable, level, "rise")
-    false = [edge for edge in rises if not any(start <= edge <= start + HIT_WINDOW for start in starts)]
 
     counts, highs = [], []
     for fall in enable_falls:
@@ -259,7 +257,7 @@ def enable_edges(time, hit, enable, starts, level):
         highs.append(last_fall - fall if high_after else 0.0)
     if not counts:
         raise MeasureError("no EN fall lands within a pulse")
-    return len(false), max(counts), max(highs)
+    return false_and_missed(time, hit, starts, level)[0], max(counts), max(highs)
 
 
 def mean_current(time, current, start, stop):

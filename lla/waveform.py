@@ -99,6 +99,11 @@ def crossings(time, value, level, direction="rise"):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def edges(time, value, level):
+    """Crossings of level either way, in time order."""
+    return sorted(list(crossings(time, value, level, "rise")) + list(crossings(time, value, level, "fall")))
+
+
 def value_at(time, value, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")

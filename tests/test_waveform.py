@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import triangle_train, write_table
-from lla.waveform import MeasureError, average, crossings, pulse_charges, pulse_starts, read_table, supply
+from conftest import VDD, logic_wave, triangle_train, write_table
+from lla.waveform import MeasureError, average, crossings, edges, pulse_charges, pulse_starts, read_table, supply
 
 
 def test_crossings_of_a_ramp_tell_rise_from_fall():
@@ -65,3 +65,10 @@ def test_supply_must_be_a_voltage():
     for bad in (None, "", "fast", "0", "nan"):
         with pytest.raises(MeasureError):
             supply(bad)
+
+
+def test_edges_are_both_directions_in_time_order():
+    time = np.arange(0, 10e-9, 10e-12)
+    value = logic_wave(time, [(2e-9, 4e-9), (6e-9, 7e-9)])
+    found = edges(time, value, VDD / 2)
+    assert np.allclose(found, [2.025e-9, 3.975e-9, 6.025e-9, 6.975e-9], atol=2e-12)
