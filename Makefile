@@ -18,7 +18,7 @@ GDS      := $(LAYOUTS:%=build/layout/%.gds)
 .PHONY: all netlists layout layout-plots test typical power-corners offset-300 crossings model-sweep plots datasheet clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := hit jitter power standby wake model offset loop startup powerdown mode arm noise walk headroom linearity
+BENCHES  := hit jitter power standby wake front model offset loop startup powerdown mode arm noise walk headroom linearity
 
 all: netlists layout
 

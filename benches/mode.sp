@@ -30,13 +30,15 @@ isensor sensor_in 0 PWL(0 0
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
-* tied to nothing else, put a breakpoint every 10 ps over 3 ns from each
+* tied to nothing else, put a breakpoint every 18 ps over 3 ns from each
 * 11 fC pulse and over 10 ns from each SPEED edge
-vgrid_first  grid_first  0 PULSE(0 1 100n  10p 10p 10p 30p 100)
-vgrid_second grid_second 0 PULSE(0 1 600n  10p 10p 10p 30p 100)
-vgrid_third  grid_third  0 PULSE(0 1 1400n 10p 10p 10p 30p 100)
-vgrid_edge1  grid_edge1  0 PULSE(0 1 {first_edge-0.5n}  10p 10p 10p 30p 333)
-vgrid_edge2  grid_edge2  0 PULSE(0 1 {second_edge-0.5n} 10p 10p 10p 30p 333)
+* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
+* so no step there is longer than about 9.5 ps.
+vgrid_first  grid_first  0 PULSE(0 1 100n  18p 18p 18p 54p 56)
+vgrid_second grid_second 0 PULSE(0 1 600n  18p 18p 18p 54p 56)
+vgrid_third  grid_third  0 PULSE(0 1 1400n 18p 18p 18p 54p 56)
+vgrid_edge1  grid_edge1  0 PULSE(0 1 {first_edge-0.5n}  18p 18p 18p 54p 185)
+vgrid_edge2  grid_edge2  0 PULSE(0 1 {second_edge-0.5n} 18p 18p 18p 54p 185)
 
 xdut vdda 0 in en speed vth hit channel
 

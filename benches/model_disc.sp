@@ -33,30 +33,61 @@ cw_fast fast 0 10f
 cw_vth  vth  0 10f
 
 .control
-save v(hit) v(vth) v(fout) v(tout_drive)
+save v(hit) v(vth) v(fout) v(tout_drive) v(vdda)
 set wr_singlescale
 set wr_vecnames
 
-* Offset: VTH swept 16 mV either side of the FOUT rest level, in 0.2 mV steps.
-* The nominal offset reaches +8.5 mV at ff_hot in fast mode.
+* Offset: a trip-point search of VTH in a window 16 mV either side of the FOUT
+* rest level, both ends first, then halvings to 0.125 mV. The nominal offset
+* reaches +9.6 mV at ff_hot in fast mode.
+let fout_rest = 0
+let half = 0
+let low = 0
+let high = 0
+let point = 0
+let step = 0
 op
 let fout_rest = v(fout)
-let low = fout_rest - 0.016
-let high = fout_rest + 0.016
+let half = v(vdda) / 2
 let vth_set = fout_rest + 0.02
 set vth_value = $&vth_set
 print fout_rest
-dc vdac $&low $&high 0.2m
-let hit_out = v(hit)
-let vth_in = v(vth)
-let fout = v(fout)
-wrdata model_offset.txt vth_in hit_out fout
+let low = fout_rest - 0.016
+let high = fout_rest + 0.016
+set appendwrite
+while step < 10
+  if step = 0
+    let point = low
+  else
+    if step = 1
+      let point = high
+    else
+      let point = (low + high) / 2
+    end
+  end
+  alter vdac dc = $&point
+  op
+  let vth_in = v(vth)
+  let hit_out = v(hit)
+  let fout = v(fout)
+  wrdata model_offset.txt vth_in hit_out fout
+  if step > 1
+    if hit_out > half
+      let low = point
+    else
+      let high = point
+    end
+  end
+  let step = step + 1
+end
+unset appendwrite
 
 * Delay: the pulse train with VTH 20 mV above the rest level. The source has a point
-* every 10 ps over each edge and peak, and each point is a breakpoint of the run
+* every 10 ps over each edge and peak, and each point is a breakpoint of the run, so
+* the step is held to 10 ps there and to 100 ps over the tails
 alterparam vth_level = $vth_value
 reset
-tran 10p 77n
+tran 100p 77n
 let hit_out = v(hit)
 let fout = v(fout)
 let vth_in = v(vth)

@@ -33,11 +33,11 @@ let baseline = v(xdut.xopen.fout)
 let half = v(vdda) / 2
 print baseline
 
-* Both ends of a 100 mV window first, then 12 halvings to 25 uV; every point
+* Both ends of a 100 mV window first, then 11 halvings to 49 uV; every point
 * is written, so the flip is judged from the table alone
 let low = baseline - 0.05
 let high = baseline + 0.05
-while step < 14
+while step < 13
   if step = 0
     let point = low
   else

@@ -28,16 +28,18 @@ isensor sensor_in 0 PWL(0 0
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
-* tied to nothing else, put a breakpoint every 10 ps over 10 ns from each EN
+* tied to nothing else, put a breakpoint every 18 ps over 10 ns from each EN
 * fall and over 5 ns from each EN rise and quiet pulse
-vgrid_p0    grid_p0    0 PULSE(0 1 0.3u    10p 10p 10p 30p 167)
-vgrid_rest  grid_rest  0 PULSE(0 1 0.5u    10p 10p 10p 30p 333)
-vgrid_wake  grid_wake  0 PULSE(0 1 0.7u    10p 10p 10p 30p 167)
-vgrid_f1    grid_f1    0 PULSE(0 1 1.2u    10p 10p 10p 30p 333)
-vgrid_w1    grid_w1    0 PULSE(0 1 1.4u    10p 10p 10p 30p 167)
-vgrid_f2    grid_f2    0 PULSE(0 1 1.9u    10p 10p 10p 30p 333)
-vgrid_f3    grid_f3    0 PULSE(0 1 2.0997u 10p 10p 10p 30p 167)
-vgrid_end   grid_end   0 PULSE(0 1 2.6u    10p 10p 10p 30p 167)
+* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
+* so no step there is longer than about 9.5 ps.
+vgrid_p0    grid_p0    0 PULSE(0 1 0.3u    18p 18p 18p 54p 93)
+vgrid_rest  grid_rest  0 PULSE(0 1 0.5u    18p 18p 18p 54p 185)
+vgrid_wake  grid_wake  0 PULSE(0 1 0.7u    18p 18p 18p 54p 93)
+vgrid_f1    grid_f1    0 PULSE(0 1 1.2u    18p 18p 18p 54p 185)
+vgrid_w1    grid_w1    0 PULSE(0 1 1.4u    18p 18p 18p 54p 93)
+vgrid_f2    grid_f2    0 PULSE(0 1 1.9u    18p 18p 18p 54p 185)
+vgrid_f3    grid_f3    0 PULSE(0 1 2.0997u 18p 18p 18p 54p 93)
+vgrid_end   grid_end   0 PULSE(0 1 2.6u    18p 18p 18p 54p 93)
 
 xdut vdda 0 in en speed vth hit channel
 

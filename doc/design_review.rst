@@ -176,10 +176,12 @@ The table lists the failing case, its severity, the fix and its cover.
        330 ps before the HIT edge and near 1 ns after it, and the plotted
        HIT was a trapezoid.
      - medium
-     - Breakpoints every 10 ps over each pulse window, from a source tied to
-       nothing else (doc/notes/time_step.rst).
+     - Breakpoints over each pulse window, from a source tied to nothing
+       else, first 10 ps apart and now 18 ps apart, which holds the step to
+       about 9.5 ps (doc/notes/time_step.rst).
      - the hit bench run again with the grid at 5 ps moves the arrival by
-       0.01 ps or less (doc/notes/time_step.rst)
+       0.01 ps or less; the wake bench's settled run with the 10 ps and
+       18 ps grids differs by 0.07 ps (doc/notes/time_step.rst)
    * - 13
      - The follower's sink had 78 mV above VDSAT at tt in fast mode and
        38 mV at ss_hot. In slow mode 30 uA drove the discriminator's input
@@ -276,12 +278,15 @@ the review otherwise.
      - CI took 27 min 26 s on a clean clone with 8 cores, half of it the
        offset row, and three more drawn blocks would take it past 30 min.
      - medium
-     - The offset bench is a trip-point search of 14 operating points a
+     - The offset bench is a trip-point search of 13 operating points a
        sample instead of an 80-point sweep, with the same sigma on the same
-       seeds within 0.004 mV (doc/notes/offset_search.rst).
-     - the offset row, 57 of about 430 run-minutes of the channel's whole
-       run; CI still took 58 min on a clean clone with 8 cores, over the
-       30-minute aim, with the wake bench the largest share (README)
+       seeds within 0.004 mV (doc/notes/offset_search.rst). With every block
+       drawn, CI took 58 min, and the wake train was cut to 20 slots, the
+       grids moved to 18 ps apart, the TIA and follower fit made a bench of
+       its own for the Rf fault and the model bench shortened
+       (doc/notes/ci_time.rst).
+     - the offset row, 35 of 155 CPU-minutes of the channel's whole run of
+       22 min 0 s on 8 cores; CI wall time on a clean clone in the README
    * - 21
      - The generated datasheet read "met on the schematic" where blocks
        were extracted, and row 4 of this table still called the start-up

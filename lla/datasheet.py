@@ -20,6 +20,12 @@ from pathlib import Path
 from .waveform import MeasureError
 
 MODEL_SOURCE = "channel model, from block simulations of the same run"
+MODEL_BENCHES = ("model.", "front.")                 # benches whose figures the channel model gives
+
+
+def source_for(spec, config):
+    """Where one row's figure comes from: the channel model, or the configuration's cells."""
+    return MODEL_SOURCE if spec["figure"].startswith(MODEL_BENCHES) else source_of(config)
 
 
 def source_of(config):
@@ -110,7 +116,7 @@ def rows(config):
         if about not in table:
             raise MeasureError(f"the run of {name} has no row {about!r}")
         entry = table[about]
-        source = MODEL_SOURCE if spec["figure"].startswith("model.") else source_of(config)
+        source = source_for(spec, config)
         worst = f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "none"
         stretch = " (stretch)" if spec.get("stretch") and "stretch" not in about else ""
         # signoff words every figure of a configuration of kind models as met "on the schematic",

@@ -1,9 +1,10 @@
 # ============================================================================
 # model_bench.py    Channel model fitted to block simulations, then held to the channel
 # ============================================================================
-"""Command bench for signoff: python3 -m lla.model_bench.
+"""Command bench for signoff: python3 -m lla.model_bench [--front].
 
-At the corner and mode that signoff sets:
+With --front, only step 1 runs and the fitted front end is printed. In full, at the corner and
+mode that signoff sets:
   1. model_ac.sp     AC and .noise of the TIA and follower in the channel: Z_T, A_F, noise density
   2. model_disc.sp   the discriminator behind the real follower, fed the model's TOUT pulses at
                      8 to 140 mV over VTH: its offset (DC sweep of VTH) and its delay against overdrive
@@ -11,6 +12,7 @@ At the corner and mode that signoff sets:
 and prints the fitted parameters, the comparison, and the model's jitter and walk over charge.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -20,7 +22,7 @@ from . import rules
 from .model import REFERENCE_CHARGE, THRESHOLD, Channel
 from .model_fit import fit_delay, fit_one_pole, fit_two_pole
 from .spice import deck_body, printed, signoff_run, simulate
-from .waveform import MeasureError, column, one_pulse, read_table, value_at, window
+from .waveform import MeasureError, column, one_pulse, read_points, read_table, value_at, window
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 TRAIN_OVERDRIVES = (8, 14, 25, 45, 80, 140)      # mV over VTH by the model's gain, as 8 to 40 fC give at tt
@@ -33,6 +35,7 @@ PWL_TAIL_STEP = 100e-12                           # over the tail
 TABLE_CHARGES = (2, 4, 8, 11, 20, 40)             # fC, the model's jitter and walk
 CURVE_CHARGES = np.arange(2, 40.5, 0.5)           # fC, model_curve.txt for the datasheet
 CHANNEL_PULSE = 2e-9                              # pulse start in model_channel.sp
+OFFSET_RESOLUTION = 0.2e-3                        # widest bracket of the VTH search in model_disc.sp
 
 
 def show(name, value):
@@ -85,13 +88,13 @@ def pulse_source(channel, tout_rest):
 def discriminator(folder, vdd):
     """Offset from the VTH sweep, then delay against overdrive from the pulse train.
 
-    The offset is the VTH at which HIT flips with FOUT at rest, less the rest level, as in the
-    offset bench. The delay runs from FOUT crossing the firing level (VTH less the offset) to HIT
+    The offset is the VTH at which HIT flips with FOUT at rest, less the rest level, from a
+    trip-point search as in the offset bench. The delay runs from FOUT crossing the firing level (VTH less the offset) to HIT
     crossing half the supply; the overdrive is FOUT's peak over the firing level.
     """
-    sweep = read_table(folder / "model_offset.txt")
-    flip = rules.flip_point(column(sweep, "vth_in"), column(sweep, "hit_out"), vdd / 2)
-    offset = flip - float(np.median(column(sweep, "fout")))
+    search = read_points(folder / "model_offset.txt", ["vth_in", "hit_out", "fout"])
+    flip = rules.trip_point(search["vth_in"], search["hit_out"], vdd / 2, OFFSET_RESOLUTION)
+    offset = flip - float(np.median(search["fout"]))
     table = read_table(folder / "model_disc.txt")
     time, hit, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
     level = float(np.median(column(table, "vth_in"))) - offset
@@ -136,6 +139,9 @@ def write_curve(path, channel, latest):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lla.model_bench")
+    parser.add_argument("--front", action="store_true", help="fit the TIA and follower alone")
+    arguments = parser.parse_args(argv)
     try:
         bench = signoff_run()
         folder, vdd = bench.folder, bench.vdd
@@ -154,6 +160,8 @@ def main(argv=None):
         show("follower_pole_ghz", channel.f_f * 1e-9)
         show("follower_fit_error_pct", follower_error * 100)
         show("noise_uv", channel.noise() * 1e6)
+        if arguments.front:
+            return 0
 
         # 2. The discriminator
         (folder / "model_pulses.spice").write_text(pulse_source(channel, tout_rest))

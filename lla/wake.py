@@ -17,10 +17,11 @@ from .waveform import MeasureError, column, pulse_starts, read_table
 PERIOD      = 25e-9
 ENABLE_AT   = 20e-9
 TRAIN_SPAN  = 1.5e-6
+SHORT_SLOTS = 20                         # first train; the long one only if it shows no wake time
 QUIET_TRIES = 4
 TOLERANCE   = {0: 60e-12, 1: 30e-12}     # the mode's jitter limit
-SETTLED     = 12                         # pulses in the settled run
-GRID_STEP   = 10e-12
+SETTLED     = 6                          # pulses in the settled run
+GRID_STEP   = 18e-12                     # steps of 9.5 ps at most, see step_grid
 GRID_SPAN   = 2.0e-9                     # from each pulse start, over the HIT edge
 
 
@@ -28,7 +29,8 @@ def step_grid(first, period, span=GRID_SPAN, step=GRID_STEP):
     """A source tied to nothing that puts a breakpoint every step over span from each pulse.
 
     ngspice has no maximum step for part of a run, and a run-wide one of 10 ps would take
-    hours over the 1.5 us train.
+    hours over the 1.5 us train. After each breakpoint ngspice restarts at a tenth of the gap
+    and doubles, so an 18 ps gap holds the step to about 9.5 ps.
     """
     count = int(round(span / step))
     if not 0 < span < period:
@@ -67,21 +69,28 @@ def main(argv=None):
         def simulate(name, **parameters):
             return run(folder, name, body, bench.header, bench.netlist, common | parameters)
 
-        # Settled train, short because every settled slot answers alike, then the woken train
+        # Settled train, short because every settled slot answers alike
         settled_stop = ENABLE_AT + SETTLED * PERIOD + 0.8 * PERIOD
         settled = simulate("settled", awake=1, first_pulse=PERIOD, stop=settled_stop)
-        train = simulate("train", awake=0, first_pulse=PERIOD)
-        starts = train_starts(train, stop)
         others = train_starts(settled, settled_stop)
-        if len(others) != SETTLED or max(abs(a - b) for a, b in zip(others, starts)) > 5e-12:
-            raise MeasureError("the settled and woken trains have different pulses")
         answers = rules.settled_arrivals(column(settled, "time"), column(settled, "hit_out"), others, level)
         arrival = rules.settled_arrival(answers, tolerance)
-        arrivals = [arrival] * len(starts)
-        results = rules.slot_results(column(train, "time"), column(train, "hit_out"), starts, level, ENABLE_AT, arrivals, tolerance)
-        print(f"slots_correct = {sum(results)}")
         print(f"settled_arrival_ns = {arrival * 1e9:.6g}")
-        woken = rules.wake_time(results, starts, ENABLE_AT)
+
+        # Woken train of SHORT_SLOTS slots, then over the whole span only if that one shows no wake time
+        short_stop = ENABLE_AT + SHORT_SLOTS * PERIOD + 0.8 * PERIOD
+        for name, train_stop in (("train", short_stop), ("train_long", stop)):
+            train = simulate(name, awake=0, first_pulse=PERIOD, stop=train_stop)
+            starts = train_starts(train, train_stop)
+            if len(others) != SETTLED or max(abs(a - b) for a, b in zip(others, starts)) > 5e-12:
+                raise MeasureError("the settled and woken trains have different pulses")
+            arrivals = [arrival] * len(starts)
+            results = rules.slot_results(column(train, "time"), column(train, "hit_out"), starts, level, ENABLE_AT, arrivals, tolerance)
+            woken = rules.wake_time(results, starts, ENABLE_AT)
+            if woken is not None:
+                break
+        print(f"train_slots = {len(results)}")
+        print(f"slots_correct = {sum(results)}")
         if woken is None:
             print("the woken train does not end in ten correct slots, so there is no wake time", file=sys.stderr)
             return 0

@@ -61,3 +61,14 @@ def test_a_configuration_without_cells_has_no_source(tmp_path):
     (tmp_path / "block.toml").write_text('kind = "analog"\n')
     with pytest.raises(MeasureError):
         datasheet.source_of(tmp_path / "block.toml")
+
+
+@pytest.mark.parametrize("figure, model", [("model.peak_error_pct", True), ("front.tia_kohm", True),
+                                           ("hit.correct", False), ("offset.model_mv", False)])
+def test_the_model_benches_name_the_model_as_source(tmp_path, figure, model):
+    cells = [f'[[cell]]\nname = "{name}"\nschematic = "build/netlist/{name}.spice"\nlayout = "build/layout/{name}.gds"\n'
+             for name in ("tia", "disc")]
+    (tmp_path / "block.toml").write_text("".join(cells))
+    source = datasheet.source_for({"figure": figure}, tmp_path / "block.toml")
+    assert (source == datasheet.MODEL_SOURCE) == model
+    assert model or source == "every block extracted"

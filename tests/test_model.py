@@ -176,12 +176,23 @@ def test_the_delay_fit_recovers_its_law():
 # The model bench's measurements on synthetic tables
 # ----------------------------------------------------------------------------
 
+def write_search(path, rest, flip, window=16e-3, steps=10):
+    """The VTH search of model_disc.sp, one appended operating point at a time, round a known flip."""
+    low, high = rest - window, rest + window
+    lines = []
+    for step in range(steps):
+        point = low if step == 0 else high if step == 1 else (low + high) / 2
+        hit = VDD if point < flip else 0.0
+        lines += ["vth_in hit_out fout", f"{point:.9e} {hit:.6e} {rest:.9e}"]
+        if step > 1:
+            low, high = (point, high) if hit > VDD / 2 else (low, point)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_discriminator(folder, offset, delays, level_shift=0.0, silent=()):
     """An offset sweep that flips at rest + offset, and a train whose HIT rises delays after FOUT crosses VTH - offset."""
     rest, vth = 0.2, 0.22
-    sweep = np.linspace(rest - 8e-3, rest + 8e-3, 81)
-    write_table(folder / "model_offset.txt", {"v-sweep": sweep, "vth_in": sweep,
-                                              "hit_out": VDD * (sweep < rest + offset), "fout": np.full(81, rest)})
+    write_search(folder / "model_offset.txt", rest, rest + offset)
     time = np.arange(0, model_bench.TRAIN_STOP, 10e-12)
     starts = [model_bench.TRAIN_FIRST + index * model_bench.TRAIN_PERIOD for index in range(len(delays))]
     peaks = np.linspace(30e-3, 150e-3, len(delays))
@@ -229,6 +240,16 @@ def test_a_missing_or_garbled_discriminator_table_fails(tmp_path):
         model_bench.discriminator(tmp_path, VDD)
     write_discriminator(tmp_path, 0, np.full(len(model_bench.TRAIN_OVERDRIVES), 400e-12))
     (tmp_path / "model_disc.txt").write_text((CASES / "garbled_table.txt").read_text())
+    with pytest.raises(MeasureError):
+        model_bench.discriminator(tmp_path, VDD)
+
+
+def test_an_offset_outside_the_search_window_or_a_short_search_fails(tmp_path):
+    write_discriminator(tmp_path, 0, np.full(len(model_bench.TRAIN_OVERDRIVES), 400e-12))
+    write_search(tmp_path / "model_offset.txt", 0.2, 0.2 + 17e-3)
+    with pytest.raises(MeasureError):
+        model_bench.discriminator(tmp_path, VDD)
+    write_search(tmp_path / "model_offset.txt", 0.2, 0.2 + 3e-3, steps=6)
     with pytest.raises(MeasureError):
         model_bench.discriminator(tmp_path, VDD)
 
@@ -282,8 +303,10 @@ def test_the_front_end_needs_its_tables_and_printed_rest_levels(tmp_path):
 def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SPEED", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main() == 1
+    assert model_bench.main([]) == 1
     assert "peak_error_pct" not in capsys.readouterr().out
+    assert model_bench.main(["--front"]) == 1
+    assert "tia_kohm" not in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------

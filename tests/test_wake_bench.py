@@ -32,13 +32,14 @@ def test_the_bench_fails_outside_signoff(monkeypatch, capsys):
     assert "wake_ns" not in capsys.readouterr().out
 
 
-def test_the_step_grid_breaks_every_10_ps_over_its_span():
+def test_the_step_grid_breaks_every_18_ps_over_its_span():
     line = wake.step_grid(45e-9, 25e-9)
     points = line[line.index("PWL(") + 4:line.index(" r=")].split()
     times = [float(word) for word in points[0::2]]
+    gaps = [b - a for a, b in zip(times[:-2], times[1:-1])]
     assert times[-1] == pytest.approx(25e-9)
-    assert max(b - a for a, b in zip(times[:-2], times[1:-1])) == pytest.approx(10e-12)
-    assert times[-2] == pytest.approx(2.0e-9)
+    assert min(gaps) == pytest.approx(18e-12, rel=1e-3) and max(gaps) == pytest.approx(18e-12, rel=1e-3)
+    assert times[-2] == pytest.approx(2.0e-9, abs=18e-12)
     assert "td=4.5e-08" in line
 
 

@@ -24,12 +24,13 @@ Fix
 
 The bench now runs a trip-point search on the same channel and seeds. Both
 ends of a 100 mV window round the FOUT baseline are solved first, so a flip
-outside the window is refused, then 12 halvings close the bracket to 25 uV.
+outside the window is refused, then 12 halvings closed the bracket to 25 uV
+(11 halvings and 49 uV since CI was shortened, doc/notes/ci_time.rst).
 Every operating point is appended to the table, and the post script takes the
 middle of the narrowest bracket, refusing a table whose bracket is wider than
 50 uV, whose points do not order HIT high below and low above, or that holds
-fewer than ten points. The search is 14 operating points a sample instead of
-80.
+fewer than ten points. The search was 14 operating points a sample instead of
+80, and is now 13.
 
 Check
 -----

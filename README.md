@@ -50,14 +50,14 @@ typical figure as well.
 | Wake-up, EN to a correct hit | 1000 ns | 175 ns | ss_cold, slow | met |
 | Discriminator offset sigma, 30 samples | 5 mV | 3.42 mV | ff_hot, fast | met |
 | TIA loop phase margin | 45 deg | 49.3 deg | ss_cold, slow, -20 | met |
-| Start-up current ratio | 0.95 to 1.05 | 1 | tt, slow | met |
-| Model against transistors, follower peak at 11 fC | 10 % |  % | | not measured (model) |
+| Start-up current ratio | 0.95 to 1.05 | 0.9999 | ss_cold, slow | met |
+| Model against transistors, follower peak at 11 fC | 10 % | 4.54 % | ss_hot, slow | met (model) |
 | Wake-up, stretch | 200 ns | 175 ns | ss_cold, slow | met |
 | Follower peak linearity to 30 fC, stretch | 5 % | 3.57 % | ss_hot, slow | met |
 | No false hit on a SPEED change (own) | 0 | 0 | tt, slow | met |
 | Hit after a SPEED change (own) | 0 | 0 | tt, slow | met |
 | Bias block share of FOUT noise power (own, stretch) | 10 % | 31.7 % | ff_hot, fast | missed |
-| TIA transimpedance fitted by the model (own) | 3.75 to 6.25 kOhm |  kOhm | | not measured (model) |
+| TIA transimpedance fitted by the model (own) | 3.75 to 6.25 kOhm | 4.15 kOhm | ff_hot, slow | met (model) |
 | Correct hit on 8 fC (own) | 1 | 1 | tt, slow | met |
 | Correct hit on 6 fC (own, stretch) | 1 | 1 | tt, slow | met |
 | Correct hits on 8, 11, 20 and 40 fC in one run (own) | 4 | 4 | tt, slow | met |
@@ -94,35 +94,20 @@ from the extracted layout. Each ended in SIGNOFF PASS, with the figures below.
 
 Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
-is signed off. The whole run of the channel above ended in SIGNOFF FAIL,
-because of the model bench's sweep described below. With that mended, its
-only open row is the one in signoff/pending: HIT
-still rises once or twice during a 100 us supply ramp with EN high, at a
-supply of 0.8 to 1.17 V where ARM is already high and the discriminator's
-first stages have no headroom (row startup_quiet, `doc/notes/supply_ramp.rst`).
-Three attempts inside the discriminator are recorded in `doc/attempts/`, and a
-supply or headroom detector in the wake block is the fix that remains. The
-stretch row on the bias block's noise share is missed as well. In that run the
-start-up device left out of the bias block failed the start_up row, as it
-must. The Rf fault (Rf drawn at half its length in the TIA's schematic and
-layout) moved the model's fitted transimpedance to 2.2 to 3.0 kOhm at every
-corner and mode, out of the row's 3.75 to 6.25 kOhm, but the check could not
-pass, since the
-tia_transimpedance row had no figure at ff_hot in fast mode without the fault
-either (see below). In the blocks' own runs, the same start-up fault fails the
-bias block's tail_unit_current row and a via left out of the follower's
-layout fails LVS.
-
-In the run above the model bench gave no figure at ff_hot in fast mode, where
-the discriminator's nominal offset (9.6 mV) lay outside the bench's 8 mV
-sweep of VTH, so its two rows read as not measured and the planted Rf fault
-could not be judged on them. The sweep now spans 16 mV either side, and the
-model bench alone was run again at the four corners in both modes
-(`signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot`),
-which met both rows: the fitted transimpedance is 4.15 to 5.63 kOhm and the model's
-FOUT peak at 11 fC is within 0.01 to 1.05% of the transistors in fast mode
-and 2.0 to 4.5% in slow mode. The whole run was not made again with the
-wider sweep.
+is signed off. The whole run of the channel above ended in SIGNOFF OPEN, with
+one open row, the one in signoff/pending: HIT still rises once or twice during
+a 100 us supply ramp with EN high, at a supply of 0.8 to 1.17 V where ARM is
+already high and the discriminator's first stages have no headroom (row
+startup_quiet, `doc/notes/supply_ramp.rst`). Three attempts inside the
+discriminator are recorded in `doc/attempts/`, and a supply or headroom
+detector in the wake block is the fix that remains. The stretch row on the
+bias block's noise share is missed as well. In that run both planted circuit
+faults were caught. The start-up device left out of the bias block failed the
+start_up row, and Rf drawn at half its length in the TIA's schematic and
+layout failed the tia_transimpedance row, whose fitted transimpedance comes
+from the first step of the channel model alone (bench `front`). In the blocks'
+own runs, the same start-up fault fails the bias block's tail_unit_current row
+and a via left out of the follower's layout fails LVS.
 
 The channel model (`lla/model.py`) predicts the jitter and time walk from 2 to
 40 fC that CI does not simulate. Its larger error in slow mode comes from the
