@@ -123,17 +123,23 @@ The channel at the typical corner, every bench, with its figures:
 
     make typical
 
+`signoff sim` holds every row at tt alone and reads no pending list, so this
+ends in a make error while the open row startup_quiet (section 1) is missed at
+tt. Every other row is met there except the stretch row bias_noise_share,
+which is missed at every corner and gates nothing.
+
 The unit tests and every sign-off configuration in `signoff/`, whole (this is
 what CI runs):
 
     make test
 
-The last run of `.ci/run` on a clean clone with 8 cores took 58 min 11 s,
-over the 30-minute aim. It stopped at the channel's configuration (the model
-bench's sweep described in section 1), so the disc, follower, tia and wake
-configurations did not run in it. They were run whole on their own and ended
-in SIGNOFF PASS. The wake bench takes about a quarter of the channel's run
-time, and the offset, powerdown and planted-fault runs most of the rest.
+The last run of `.ci/run` on a clean clone with 8 cores and an empty HOME took
+26 min 41 s (176 CPU-minutes) and passed: 115 unit tests, the channel in
+SIGNOFF OPEN on startup_quiet alone with both planted faults caught, and bias,
+disc, follower, tia and wake in SIGNOFF PASS. The channel's configuration
+takes 24 min of it. Its largest benches are the offset search (240 runs), the
+powerdown, wake, startup and arm benches, and the planted start-up fault,
+which reruns the startup bench at every corner (`doc/notes/ci_time.rst`).
 
 The longer runs below lie outside CI, and their results are recorded in this
 file and in `doc/crossings.rst`.
@@ -206,10 +212,11 @@ mode.
 ## 6. Offset and crossings
 
 The offset row holds 30 seeded samples a corner, each a trip-point search of
-14 operating points (`doc/notes/offset_search.rst`). Its worst corner and
-mode, ff_hot in fast mode.0, was run again on 300 seeded samples (`make offset-300
-OFFSET_CORNER=... OFFSET_SPEED=...`, every block extracted), which gave a
-sigma of 3.67 mV (300 samples) against the 5 mV limit and a mean of
+13 operating points (`doc/notes/offset_search.rst`). Its worst corner and
+mode, ff_hot in fast mode, was run again on 300 seeded samples (`make offset-300
+OFFSET_CORNER=... OFFSET_SPEED=...`, every block extracted, with the search
+of 14 points that the bench had then), which gave a sigma of 3.67 mV (300
+samples) against the 5 mV limit and a mean of
 +9.94 mV. The offsets of those samples lie from -0.1 to 19.2 mV.
 
 Each block's shortest bench was run at the crossings of the ranges
