@@ -207,7 +207,7 @@ The curves in this section come from ``make plots``: the hit and jitter
 benches at 8, 11 and 40 fC and the loop, model and wake benches, all at tt
 with every block extracted.
 
-FOUT and HIT for an 11 fC hit in both modes, with 10 ps steps over the pulse:
+FOUT and HIT for an 11 fC hit in both modes, with steps of 9.5 ps at most over the pulse:
 
 .. image:: plots/hit.png
 

@@ -53,7 +53,7 @@ def hit_plot(run, out):
     lower.set_ylabel("HIT (V)")
     lower.set_xlabel("time from pulse start (ns)")
     upper.legend()
-    upper.set_title("11 fC hit at tt, 10 ps steps over the pulse")
+    upper.set_title("11 fC hit at tt, steps of 9.5 ps at most over the pulse")
     finish(figure, Path(out) / "hit.png")
 
 

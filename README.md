@@ -230,7 +230,7 @@ again for this design. `doc/crossings.rst` gives their figures.
 The curves below come from `make plots`, which runs the hit and jitter benches
 at 8, 11 and 40 fC and the loop, model and wake benches at tt, with every
 block extracted, and writes them to `doc/plots`. The first shows FOUT and HIT
-for an 11 fC hit in both modes, on 10 ps steps over the pulse. The second
+for an 11 fC hit in both modes, on steps of 9.5 ps at most over the pulse. The second
 gives jitter and time walk against charge, as the channel model's lines and
 the transistor points of the jitter and hit benches. The third is the wake-up
 from EN, the fourth the TIA loop gain with its phase margins, and the fifth
