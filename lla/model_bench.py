@@ -7,7 +7,8 @@ With --front, only step 1 runs and the fitted front end is printed. In full, at 
 mode that signoff sets:
   1. model_ac.sp     AC and .noise of the TIA and follower in the channel: Z_T, A_F, noise density
   2. model_disc.sp   the discriminator behind the real follower, fed the model's TOUT pulses at
-                     8 to 140 mV over VTH: its offset (DC sweep of VTH) and its delay against overdrive
+                     8 to 140 mV over VTH: its offset (trip-point search of VTH) and its delay
+                     against overdrive
   3. model_channel.sp the whole channel at 11 fC, against the model's FOUT peak, arrival and jitter
 and prints the fitted parameters, the comparison, and the model's jitter and walk over charge.
 """
@@ -86,11 +87,12 @@ def pulse_source(channel, tout_rest):
 
 
 def discriminator(folder, vdd):
-    """Offset from the VTH sweep, then delay against overdrive from the pulse train.
+    """Offset from the VTH search, then delay against overdrive from the pulse train.
 
     The offset is the VTH at which HIT flips with FOUT at rest, less the rest level, from a
-    trip-point search as in the offset bench. The delay runs from FOUT crossing the firing level (VTH less the offset) to HIT
-    crossing half the supply; the overdrive is FOUT's peak over the firing level.
+    trip-point search as in the offset bench. The delay runs from FOUT crossing the firing level
+    (VTH less the offset) to HIT crossing half the supply; the overdrive is FOUT's peak over the
+    firing level.
     """
     search = read_points(folder / "model_offset.txt", ["vth_in", "hit_out", "fout"])
     flip = rules.trip_point(search["vth_in"], search["hit_out"], vdd / 2, OFFSET_RESOLUTION)
