@@ -19,9 +19,9 @@ isensor sensor_in 0 PULSE(0 {15u*40/11} {edge_at+skew-pulse_lead} 455p 1010p 1p 
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so this source,
-* tied to nothing else, puts a breakpoint every 18 ps over the edge
-* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
-* so no step there is longer than about 9.5 ps.
+* tied to nothing else, puts a breakpoint every 18 ps over the edge. ngspice
+* restarts at a tenth of the gap after each breakpoint and doubles, so no step
+* there is longer than about 9.5 ps.
 vgrid step_grid 0 PULSE(0 1 {edge_at+skew-pulse_lead-0.2n} 18p 18p 18p 54p 112)
 
 xdut vdda 0 in en speed vth hit channel

@@ -16,9 +16,9 @@ isensor sensor_in 0 PULSE(0 {15u*charge/11} {t_pulse} 455p 1010p 1p 1)
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so this source,
-* tied to nothing else, puts a breakpoint every 18 ps over the 9 ns around the pulse
-* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
-* so no step there is longer than about 9.5 ps.
+* tied to nothing else, puts a breakpoint every 18 ps over the 9 ns around the
+* pulse. ngspice restarts at a tenth of the gap after each breakpoint and
+* doubles, so no step there is longer than about 9.5 ps.
 vgrid step_grid 0 PULSE(0 1 {t_pulse-0.5n} 18p 18p 18p 54p 167)
 
 xdut vdda 0 in en speed vth hit channel

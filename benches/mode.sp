@@ -30,10 +30,10 @@ isensor sensor_in 0 PWL(0 0
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
-* tied to nothing else, put a breakpoint every 18 ps over 3 ns from each
-* 11 fC pulse and over 10 ns from each SPEED edge
-* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
-* so no step there is longer than about 9.5 ps.
+* tied to nothing else, put a breakpoint every 18 ps over 3 ns from each 11 fC
+* pulse and over 10 ns from each SPEED edge. ngspice restarts at a tenth of
+* the gap after each breakpoint and doubles, so no step there is longer than
+* about 9.5 ps.
 vgrid_first  grid_first  0 PULSE(0 1 100n  18p 18p 18p 54p 56)
 vgrid_second grid_second 0 PULSE(0 1 600n  18p 18p 18p 54p 56)
 vgrid_third  grid_third  0 PULSE(0 1 1400n 18p 18p 18p 54p 56)

@@ -29,9 +29,9 @@ vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
 * tied to nothing else, put a breakpoint every 18 ps over 10 ns from each EN
-* fall and over 5 ns from each EN rise and quiet pulse
-* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
-* so no step there is longer than about 9.5 ps.
+* fall and over 5 ns from each EN rise and quiet pulse. ngspice restarts at a
+* tenth of the gap after each breakpoint and doubles, so no step there is
+* longer than about 9.5 ps.
 vgrid_p0    grid_p0    0 PULSE(0 1 0.3u    18p 18p 18p 54p 93)
 vgrid_rest  grid_rest  0 PULSE(0 1 0.5u    18p 18p 18p 54p 185)
 vgrid_wake  grid_wake  0 PULSE(0 1 0.7u    18p 18p 18p 54p 93)

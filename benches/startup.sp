@@ -25,9 +25,9 @@ isensor sensor_in 0 PWL(0 0
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
-* tied to nothing else, put a breakpoint every 18 ps over 3 ns from each pulse
-* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
-* so no step there is longer than about 9.5 ps.
+* tied to nothing else, put a breakpoint every 18 ps over 3 ns from each
+* pulse. ngspice restarts at a tenth of the gap after each breakpoint and
+* doubles, so no step there is longer than about 9.5 ps.
 vgrid_ramp  grid_ramp  0 PULSE(0 1 101.0u  18p 18p 18p 54p 56)
 vgrid_dip50 grid_dip50 0 PULSE(0 1 102.25u 18p 18p 18p 54p 56)
 vgrid_dip2h grid_dip2h 0 PULSE(0 1 103.7u  18p 18p 18p 54p 56)

@@ -21,9 +21,9 @@ isensor sensor_in 0 PWL(0 0
 vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
-* tied to nothing else, put a breakpoint every 18 ps over 3 ns from each pulse
-* ngspice restarts at a tenth of the gap after each breakpoint and doubles,
-* so no step there is longer than about 9.5 ps.
+* tied to nothing else, put a breakpoint every 18 ps over 3 ns from each
+* pulse. ngspice restarts at a tenth of the gap after each breakpoint and
+* doubles, so no step there is longer than about 9.5 ps.
 vgrid_8fc  grid_8fc  0 PULSE(0 1 1000n 18p 18p 18p 54p 56)
 vgrid_11fc grid_11fc 0 PULSE(0 1 1200n 18p 18p 18p 54p 56)
 vgrid_20fc grid_20fc 0 PULSE(0 1 1400n 18p 18p 18p 54p 56)

@@ -73,6 +73,8 @@ def main(argv=None):
         settled_stop = ENABLE_AT + SETTLED * PERIOD + 0.8 * PERIOD
         settled = simulate("settled", awake=1, first_pulse=PERIOD, stop=settled_stop)
         others = train_starts(settled, settled_stop)
+        if len(others) != SETTLED:
+            raise MeasureError(f"the settled run holds {len(others)} pulses, not {SETTLED}")
         answers = rules.settled_arrivals(column(settled, "time"), column(settled, "hit_out"), others, level)
         arrival = rules.settled_arrival(answers, tolerance)
         print(f"settled_arrival_ns = {arrival * 1e9:.6g}")
@@ -82,7 +84,7 @@ def main(argv=None):
         for name, train_stop in (("train", short_stop), ("train_long", stop)):
             train = simulate(name, awake=0, first_pulse=PERIOD, stop=train_stop)
             starts = train_starts(train, train_stop)
-            if len(others) != SETTLED or max(abs(a - b) for a, b in zip(others, starts)) > 5e-12:
+            if max(abs(a - b) for a, b in zip(others, starts)) > 5e-12:
                 raise MeasureError("the settled and woken trains have different pulses")
             arrivals = [arrival] * len(starts)
             results = rules.slot_results(column(train, "time"), column(train, "hit_out"), starts, level, ENABLE_AT, arrivals, tolerance)

@@ -85,3 +85,6 @@ fast mode), 0.002 percentage points of linearity and 0.06 ps of the
 power-down HIT width, and
 the wake bench's arrival by 0.07 ps (``signoff sim signoff/channel.toml ...
 --corner tt`` before and after).
+In the whole channel run that followed, the PULSE grids of the hit bench
+(tt and ss_cold) and of the powerdown bench (ff_hot, fast mode, the 10 ns
+after EN falls at rest) held the step to 9.44 ps and 9.52 ps at most.
