@@ -61,8 +61,8 @@ Check
 
 ``.ci/run`` on a clean clone with 8 cores and an empty HOME then took 26 min
 41 s (176 CPU-minutes) and passed, the channel's configuration 23.7 min of it.
-A second clean-clone run of the same benches took 28 min 26 s, the channel
-25.4 min of it.
+Two more clean-clone runs of the same benches took 28 min 26 s and 27 min
+54 s, the channel 25.4 and 24.5 min of them.
 The whole ``signoff run signoff/channel.toml`` on its own, with every block
 extracted, took 22 min 0 s on 8 cores (18.7 min of rows, 3.3 min of planted
 faults, 155 CPU-minutes) and ended in SIGNOFF OPEN on startup_quiet alone,

@@ -134,11 +134,11 @@ what CI runs):
     make test
 
 The last run of `.ci/run` on a clean clone with 8 cores and an empty HOME took
-28 min 26 s and passed: 115 unit tests, the channel in SIGNOFF OPEN on
+27 min 54 s and passed: 115 unit tests, the channel in SIGNOFF OPEN on
 startup_quiet alone with both planted faults caught, and bias, disc, follower,
-tia and wake in SIGNOFF PASS. The channel's configuration takes 25.4 min of
-it. The run before it, on the same benches, took 26 min 41 s (176
-CPU-minutes), so about 2 min of the 30-minute aim is left. Its largest benches are the offset search (240 runs), the
+tia and wake in SIGNOFF PASS. The channel's configuration takes 24.5 min of
+it. Two earlier runs on the same benches took 26 min 41 s (176 CPU-minutes)
+and 28 min 26 s, so about 2 min of the 30-minute aim is left. Its largest benches are the offset search (240 runs), the
 powerdown, wake, startup and arm benches, and the planted start-up fault,
 which reruns the startup bench at every corner (`doc/notes/ci_time.rst`).
 
