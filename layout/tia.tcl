@@ -14,6 +14,7 @@ set input_dummies  1
 set load_fingers   20
 set static_fingers 5
 set clamp_width    1
+set swing_width    4
 set rf_width       0.69
 set rf_length      9.6
 set cf_side        3.6
@@ -36,6 +37,12 @@ set gate_half      0.155
 set column_half    0.115
 set clamp_column   0.22
 
+# One-finger device without its lower gate contact: cell height over W,
+# diffusion over the cell bottom, gate pad over the diffusion
+set swing_cell     0.57
+set swing_diff     0.13
+set swing_gap      0.16
+
 # Rf strips, end pads and guard ring
 set rf_dummy       1.17
 set rf_pad_half    0.295
@@ -53,6 +60,8 @@ set input_y        5.8
 set cascode_y      12.4
 set clamp_x        19.0
 set clamp_y        13.9
+set swing_x        6.38
+set swing_bottom   9.365
 set load_x         11.5
 set static_x       20.5
 set pmos_y         22.2
@@ -168,10 +177,12 @@ load tia
 # ----------------------------------------------------------------------------
 
 set input_total [expr {$input_fingers + 2 * $input_dummies}]
+set swing_y     [expr {$swing_bottom + ($swing_width + $swing_cell) / 2.0}]
 
 place xm1 $nmos_x  $input_y   sky130_fd_pr__nfet_01v8 w $finger_width l $input_length nf $input_total    guard 0
 place xm2 $nmos_x  $cascode_y sky130_fd_pr__nfet_01v8 w $finger_width l $input_length nf $input_fingers  guard 0
 place xm5 $clamp_x $clamp_y   sky130_fd_pr__nfet_01v8 w $clamp_width  l $input_length nf 1               guard 0
+place xm6 $swing_x $swing_y   sky130_fd_pr__nfet_01v8 w $swing_width  l $input_length nf 1               guard 0 botc 0
 place xm4 $load_x   $pmos_y   sky130_fd_pr__pfet_01v8 w $finger_width l $load_length  nf $load_fingers   guard 0
 place xm3 $static_x $pmos_y   sky130_fd_pr__pfet_01v8 w $finger_width l $load_length  nf $static_fingers guard 0
 place xr1 $rf_x    $rf_y      sky130_fd_pr__res_high_po_0p69 w $rf_width l $rf_length nx 3 guard 1
@@ -247,7 +258,38 @@ rect metal1 [expr {$clamp_x - $pad_half}] [expr {$clamp_y - 1.4}] [expr {$clamp_
 rect metal1 [expr {$clamp_x - $pad_half}] [expr {$clamp_y + 0.66}] [expr {$clamp_x + $pad_half}] [expr {$clamp_y + 1.2}]
 
 # ----------------------------------------------------------------------------
-# Substrate ring round the input device, cascode and clamp
+# Swing clamp
+# ----------------------------------------------------------------------------
+
+# The lower gate contact is left off so that the source can drop straight onto
+# the gate strip of the input device. This keeps the added IN metal to about
+# 1 um of first metal, clear of the OUT wires.
+set swing_low      [expr {$swing_bottom + $swing_diff}]
+set swing_high     [expr {$swing_low + $swing_width}]
+set swing_source   [expr {$swing_x - $clamp_column}]
+set swing_drain    [expr {$swing_x + $clamp_column}]
+set swing_pad      [expr {$swing_high + $swing_gap}]
+
+# Source to IN
+rect metal1 [expr {$swing_source - $column_half}] [expr {$input_y + $pad_near}] \
+    [expr {$swing_source + $column_half}] [expr {$swing_low + 0.1}]
+
+# Gate up to the OUT bus
+rect metal1 [expr {$swing_x - 0.28}] $swing_pad [expr {$swing_x + $pad_half}] [expr {$swing_pad + 0.7}]
+rect via1   [expr {$swing_x - 0.28}] [expr {$swing_pad + 0.35}] [expr {$swing_x - 0.02}] [expr {$swing_pad + 0.65}]
+rect metal2 [expr {$swing_x - 0.28}] [expr {$swing_pad + 0.3}] [expr {$swing_x - 0.02}] [expr {$out_bottom + 0.5}]
+
+# Drain on third metal up to the VDD bus, over the loads
+set drain_y1       [expr {$swing_low + 0.1}]
+set drain_y2       [expr {$swing_low + 0.7}]
+foreach layer {metal1 via1 metal2 via2} {
+    rect $layer [expr {$swing_drain - 0.16}] $drain_y1 [expr {$swing_drain + 0.16}] $drain_y2
+}
+rect metal3 [expr {$swing_drain - 0.2}] [expr {$drain_y1 - 0.05}] [expr {$swing_drain + 0.2}] [expr {$vdd_top - 0.3}]
+rect via2   [expr {$swing_drain - 0.16}] [expr {$vdd_top - 1.0}] [expr {$swing_drain + 0.16}] [expr {$vdd_top - 0.4}]
+
+# ----------------------------------------------------------------------------
+# Substrate ring round the input device, cascode and clamps
 # ----------------------------------------------------------------------------
 
 set nring_x1       [expr {$nmos_x - 6.7}]

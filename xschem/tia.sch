@@ -22,6 +22,12 @@ T {Cf about 28 fF
 damps the loop, sized in slow mode at ss_hot} -520 140 0 0 0.2 0.2 {}
 T {Sleep clamp
 pulls OUT and, through Rf, IN to VSS} 460 40 0 0 0.2 0.2 {}
+T {Swing clamp
+off at rest (VGS = 0) and at 40 fC (OUT - IN near 0.2 V)
+feeds IN once OUT - IN passes its threshold, so a large
+slow-mode pulse cannot cut M1 off and let Cf pull OUT back
+W=4 gives one HIT up to 1 pC, where W=2 still split
+HIT at 900 fC at ff_hot} 480 180 0 0 0.2 0.2 {}
 C {iopin.sym} -540 -360 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -540 -340 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -540 -320 0 0 {name=p3 lab=IN}
@@ -56,6 +62,11 @@ C {lab_pin.sym} 420 70 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 380 100 0 0 {name=l18 sig_type=std_logic lab=SLEEP}
 C {lab_pin.sym} 420 130 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 300 0 0 {name=l27 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 420 330 0 1 {name=l28 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 420 300 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -300 40 0 0 {name=R1 W=0.69 L=9.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 10 0 0 {name=l21 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -300 70 0 0 {name=l22 sig_type=std_logic lab=FB}
