@@ -7,18 +7,18 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-LEAVES   := wake bias tia follower disc
+LEAVES   := wake bias tia follower disc inject
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Drawn blocks, one Magic script each
-LAYOUTS  := tia follower bias wake disc
+LAYOUTS  := tia follower bias wake disc inject
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout layout-plots test typical power-corners offset-300 crossings model-sweep plots datasheet clean
+.PHONY: all netlists layout layout-plots test typical power-corners offset-300 testpulse-20 calibration crossings model-sweep plots datasheet clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := hit jitter power standby wake front model offset loop startup powerdown mode arm noise walk headroom linearity
+BENCHES  := hit jitter power standby wake front model offset loop startup powerdown mode arm noise walk headroom linearity testpulse
 
 all: netlists layout
 
@@ -76,6 +76,18 @@ offset-300: netlists layout
 	signoff sim signoff/channel.toml offset --corner $(OFFSET_CORNER) --at speed=$(OFFSET_SPEED) \
 	    --samples 300 --out build/offset-300
 
+# Test pulse beside a sensor pulse of the same charge at 20 fC, every corner and mode, for the
+# datasheet's record of their arrival and width
+testpulse-20: netlists layout
+	signoff sim signoff/channel.toml testpulse --corner tt,ss_cold,ss_hot,ff_hot --at speed=0,1 --at charge=20 \
+	    --out build/testpulse-20
+
+# Spread of the 11 fC arrival over 30 mismatch samples at the worst corner and mode, before and
+# after each sample's own test-pulse arrival is taken off
+calibration: netlists layout
+	signoff sim signoff/calibration/calibration.toml calibration --corner ss_hot --at speed=0 \
+	    --out build/calibration
+
 # Each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 CROSSINGS := ff_hot_low,ff_cold,ss_passive_low,ff_passive_high
 crossings: netlists layout
@@ -83,20 +95,22 @@ crossings: netlists layout
 	    --corner $(CROSSINGS) --out build/crossings
 
 # The model's jitter and walk from 2 to 40 fC at every corner and mode, beside the hit and jitter
-# benches at 8, 11 and 40 fC, written to doc/model_sweep.rst. Rows missed in these runs are
-# printed and recorded there; the tables are written from the same runs.
+# benches at 8, 11 and 40 fC, and its walk corrected from HIT's width beside the walk bench's,
+# written to doc/model_sweep.rst. Rows missed in these runs are printed and recorded there; the
+# tables are written from the same runs.
 SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_hot
 model-sweep: netlists layout
 	signoff sim signoff/channel.toml model --corner $(SIGNOFF_CORNERS) --out build/model-sweep || true
 	signoff sim signoff/channel.toml hit jitter --corner $(SIGNOFF_CORNERS) --at charge=8,11,40 \
 	    --out build/model-points || true
-	$(PYTHON) -m lla.model_sweep build/model-sweep build/model-points doc/model_sweep.rst
+	signoff sim signoff/channel.toml walk --corner $(SIGNOFF_CORNERS) --out build/model-walk || true
+	$(PYTHON) -m lla.model_sweep build/model-sweep build/model-points build/model-walk doc/model_sweep.rst
 
 # Datasheet curves, committed in doc/plots. Rows missed at tt are printed above; the curves are
 # drawn from the same runs.
 plots: netlists layout
 	signoff sim signoff/channel.toml hit jitter --corner tt --at charge=8,11,40 --out build/plots/points || true
-	signoff sim signoff/channel.toml loop model wake --corner tt --out build/plots/blocks || true
+	signoff sim signoff/channel.toml loop model wake walk --corner tt --out build/plots/blocks || true
 	$(PYTHON) -m lla.plots build/plots doc/plots
 
 # Electrical characteristics of the datasheet, from the last whole run of each configuration

@@ -13,6 +13,8 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 PWL(0 {en_before*vdd} {en_at} {en_before*vdd} {en_at+100p} {vdd})
 vspeed speed_drive 0 PWL(0 {speed*vdd} {edge_at+skew} {speed*vdd} {edge_at+skew+100p} {(1-speed)*vdd})
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 * 40 fC, so that FOUT stays over VTH across every skew
 isensor sensor_in 0 PULSE(0 {15u*40/11} {edge_at+skew-pulse_lead} 455p 1010p 1p 1)
@@ -24,7 +26,7 @@ vsense  in        sensor_in 0
 * there is longer than about 9.5 ps.
 vgrid step_grid 0 PULSE(0 1 {edge_at+skew-pulse_lead-0.2n} 18p 18p 18p 54p 112)
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(hit) v(xdut.xopen.arm) v(xdut.xopen.fout) v(vth) v(vdda)

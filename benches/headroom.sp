@@ -12,9 +12,11 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 * Replica of the sink, set to its gate and drain voltages after the first op
 vreplica_gate  replica_g 0 {replica_gate}

@@ -10,6 +10,8 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 
 * Triangles of 455 ps rise and 1.01 ns fall, 15 uA peak at 11 fC
@@ -31,7 +33,7 @@ vgrid_11fc grid_11fc 0 PULSE(0 1 500n 18p 18p 18p 54p 56)
 vgrid_20fc grid_20fc 0 PULSE(0 1 700n 18p 18p 18p 54p 56)
 vgrid_30fc grid_30fc 0 PULSE(0 1 900n 18p 18p 18p 54p 56)
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(xdut.xopen.fout) i(vsense)

@@ -10,10 +10,12 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 
 * Series probe positive at IN, shunt probe into IN
-xdut   vdda 0 in fb en speed vth hit channel_open
+xdut   vdda 0 in fb en speed vth cal vcal hit channel_open
 vprobe in fb DC 0 AC 0
 iprobe 0  in DC 0 AC 0
 

@@ -15,6 +15,8 @@ ven    en_drive    0 {vdd}
 vspeed speed_drive 0 PWL(0 {abs(speed-mode_probe)*vdd}
 +                        {first_edge}  {abs(speed-mode_probe)*vdd} {first_edge+100p}  {(1-speed)*vdd}
 +                        {second_edge} {(1-speed)*vdd}             {second_edge+100p} {speed*vdd})
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 PWL(0 {vth_level}
 +                        {first_edge+vth_deadline}  {vth_level} {first_edge+vth_deadline+100p}  {vth_other}
 +                        {second_edge+vth_deadline} {vth_other} {second_edge+vth_deadline+100p} {vth_level})
@@ -40,7 +42,7 @@ vgrid_third  grid_third  0 PULSE(0 1 1400n 18p 18p 18p 54p 56)
 vgrid_edge1  grid_edge1  0 PULSE(0 1 {first_edge-0.5n}  18p 18p 18p 54p 185)
 vgrid_edge2  grid_edge2  0 PULSE(0 1 {second_edge-0.5n} 18p 18p 18p 54p 185)
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(hit) v(vth) v(speed) v(xdut.xopen.fout) v(xdut.xopen.arm) v(xdut.xopen.fast) i(vsense)

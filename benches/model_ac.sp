@@ -13,11 +13,13 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 isensor sensor_in 0 DC 0 AC 1
 vsense  in        sensor_in 0
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(xdut.xopen.tout) v(xdut.xopen.fout)

@@ -11,11 +11,13 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 isensor sensor_in 0 PULSE(0 {15u*charge/11} {t_pulse} 455p 1010p 1p 1)
 vsense  in        sensor_in 0
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(hit) v(vth) v(xdut.xopen.fout) i(vsense)
@@ -27,7 +29,7 @@ let vth_set = baseline + 0.02
 alterparam vth_level = $&vth_set
 reset
 
-* 10 ps steps throughout: the run is 12 ns, past the HIT edge and FOUT's peak
+* 10 ps steps throughout: the run is 12 ns, past FOUT's peak and HIT's fall
 tran 10p 12n 0 10p
 let hit_out = v(hit)
 let fout = v(xdut.xopen.fout)

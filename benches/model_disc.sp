@@ -1,6 +1,6 @@
-model_disc: discriminator offset and delay against overdrive, fed through the follower
+model_disc: discriminator offset, rise and fall delays against overdrive, fed through the follower
 * ============================================================================
-* model_disc.sp    Discriminator offset and delay, FOUT from the real follower
+* model_disc.sp    Discriminator offset, rise and fall delays behind the follower
 * ============================================================================
 * Run by lla.model_bench, which writes model_pulses.spice into the run folder: the source
 * vtout, TOUT pulses of the channel model at 8 to 140 mV over VTH, resting at tout_rest, 77 ns long.
@@ -82,9 +82,12 @@ while step < 10
 end
 unset appendwrite
 
-* Delay: the pulse train with VTH 20 mV above the rest level. The source has a point
+* Delays: the pulse train with VTH 20 mV above the rest level. The source has a point
 * every 10 ps over each edge and peak, and each point is a breakpoint of the run, so
-* the step is held to 10 ps there and to 100 ps over the tails
+* the step is held to 10 ps there and to 100 ps over the tails. HIT's fall comes
+* 0.9 to 1.2 ns after FOUT's, on the tail, where ngspice's own error control holds
+* the step to 25 to 50 ps. Against a 10 ps grid there, that moves the fall delay by
+* 4 ps at most (tt), and the finer grid would lengthen the model bench by a third.
 alterparam vth_level = $vth_value
 reset
 tran 100p 77n

@@ -4,15 +4,21 @@ offset: threshold at which HIT flips, less the FOUT baseline
 * ============================================================================
 .include fixture.spice
 
+* Most samples need gmin stepping at every operating point of the search, so
+* the plain Newton attempt before it is skipped. The trip points are the same.
+.options noopiter
+
 .param speed=1 vth_level=0.3
 
 vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(hit) v(vth) v(vdda) v(xdut.xopen.fout)

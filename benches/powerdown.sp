@@ -16,6 +16,8 @@ ven    en_drive    0 PWL(0 {vdd}
 +                        0.5u      {vdd} 0.5001u      0 0.7u 0 0.7001u {vdd}
 +                        1.2003u   {vdd} 1.2004u      0 1.4u 0 1.4001u {vdd}
 +                        1.9008u   {vdd} 1.9009u      0 2.1u 0 2.1001u {vdd})
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 
 * 11 fC before the first EN fall and at the end, 40 fC round the EN edges
@@ -41,7 +43,7 @@ vgrid_f2    grid_f2    0 PULSE(0 1 1.9u    18p 18p 18p 54p 185)
 vgrid_f3    grid_f3    0 PULSE(0 1 2.0997u 18p 18p 18p 54p 93)
 vgrid_end   grid_end   0 PULSE(0 1 2.6u    18p 18p 18p 54p 93)
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(hit) v(en) v(xdut.xopen.fout) i(vsense)

@@ -10,9 +10,11 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 ven    en_drive    0 0
 vspeed speed_drive 0 {speed*vdd}
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save i(vdda)

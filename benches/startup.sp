@@ -14,6 +14,8 @@ ven    en_drive    0 PWL(0 {supply_start} 100u {vdd}
 +                        101.2u {vdd} 101.2001u 0 101.25u  0 101.2501u {vdd}
 +                        102.5u {vdd} 102.5001u 0 102.7u   0 102.7001u {vdd}
 +                        104.0u {vdd} 104.0001u 0 106.0u   0 106.0001u {vdd})
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 
 * One 11 fC pulse a microsecond after each start
@@ -33,7 +35,7 @@ vgrid_dip50 grid_dip50 0 PULSE(0 1 102.25u 18p 18p 18p 54p 56)
 vgrid_dip2h grid_dip2h 0 PULSE(0 1 103.7u  18p 18p 18p 54p 56)
 vgrid_dip2u grid_dip2u 0 PULSE(0 1 107.0u  18p 18p 18p 54p 56)
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .control
 save v(hit) v(en) v(xdut.xopen.fout) i(vdda) i(vsense)

@@ -12,11 +12,13 @@ vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
 vspeed speed_drive 0 {speed*vdd}
 ven    en_drive    0 PWL(0 {max(awake,en_before)*vdd} {en_at} {max(awake,en_before)*vdd} {en_at+100p} {vdd})
+vcal   cal_drive   0 0
+vvcal  vcal_dac    0 0
 vdac   vth_dac     0 {vth_level}
 isensor sensor_in 0 PULSE(0 15u {en_at+first_pulse} 455p 1010p 1p {period})
 vsense  in        sensor_in 0
 
-xdut vdda 0 in en speed vth hit channel
+xdut vdda 0 in en speed vth cal vcal hit channel
 
 .tran 1n {stop}
 

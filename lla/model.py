@@ -12,12 +12,18 @@
     jitter    sigma_t = sigma / v'(t_th),      v(t_th) = VTH, as the jitter rows define it
     HIT       t_hit  =  t_x + t_d(V_od),       V_od = peak - (VTH - V_os)
     delay     t_d    =  t_0 + k / V_od^n                             disc delay against overdrive
+    fall      v(t_f) =  VTH - V_os,            t_f > t_x             FOUT on its way down
+    HIT fall  t_e    =  t_f + t_df(V_od)
+    fall law  t_df   =  t_0f + k_f / V_od^n_f                        own fit, same pulse train
+    width     T      =  t_e - t_hit                                  time over threshold (TOT)
+    corrected t_c    =  t_hit - w(T)                                 w: lla.walk_correction's cubic
 
 V_os is the disc's offset as the offset bench gives it: the VTH at which HIT flips with FOUT at
 rest, less the rest level; a positive one fires early. Times are from the start of the sensor
-pulse. Every parameter comes from a block simulation at the same corner and mode
-(lla.model_bench), never from a constant typed in here; the constants below are the
-specification's sensor pulse and threshold.
+pulse. The model's w is fitted on its own T and t_hit at the calibration charges and judged at
+the held-out ones, as the walk bench does on the transistors. Every parameter comes from a block
+simulation at the same corner and mode (lla.model_bench), never from a constant typed in here;
+the constants below are the specification's sensor pulse and threshold.
 """
 
 from dataclasses import dataclass, field
@@ -25,8 +31,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import signal
 
-from . import rules
-from .waveform import MeasureError
+from . import rules, walk_correction
+from .waveform import MeasureError, crossings
 
 # Sensor pulse of the specification: 15 uA peak at 11 fC, 455 ps rise, 1.01 ns fall
 PEAK_CURRENT = 15e-6
@@ -64,6 +70,7 @@ class Channel:
     baseline: float = 0.0           # FOUT at rest, V
     offset: float = 0.0             # disc offset V_os: HIT flips at VTH = FOUT + V_os, so it fires at VTH - V_os
     delay: tuple = (0.0, 0.0, 1.0)  # t_0 (s), k (s V^n), n of the disc delay
+    fall_delay: tuple = (0.0, 0.0, 1.0)   # t_0f, k_f, n_f of the disc's fall delay, same units
     noise_frequency: np.ndarray = field(default_factory=lambda: np.zeros(0))
     noise_density: np.ndarray = field(default_factory=lambda: np.zeros(0))   # V/rtHz at FOUT
 
@@ -148,8 +155,16 @@ class Channel:
             return None
         return self.noise() / at_vth[1]
 
+    def overdrive(self, charge):
+        """V_od: the FOUT peak over the firing level."""
+        return self.baseline + self.peak(charge) - self.threshold()
+
     def disc_delay(self, overdrive):
         t0, k, n = self.delay
+        return t0 + k / overdrive ** n
+
+    def disc_fall_delay(self, overdrive):
+        t0, k, n = self.fall_delay
         return t0 + k / overdrive ** n
 
     def arrival(self, charge):
@@ -157,10 +172,64 @@ class Channel:
         crossing = self.crossing(charge)
         if crossing is None:
             return None
-        overdrive = self.baseline + self.peak(charge) - self.threshold()
-        return crossing[0] + self.disc_delay(overdrive)
+        return crossing[0] + self.disc_delay(self.overdrive(charge))
+
+    def fall_crossing(self, charge):
+        """t_f: FOUT back down through the firing level after t_x; None where it never rises."""
+        rise = self.crossing(charge)
+        if rise is None:
+            return None
+        time, wave = self.fout(charge)
+        falls = crossings(time, wave, self.threshold(), "fall")
+        falls = falls[falls > rise[0]]
+        if not len(falls):
+            raise MeasureError(f"FOUT at {charge * 1e15:.3g} fC stays over the firing level to the end of the model's {time[-1] * 1e9:.3g} ns")
+        return float(falls[0])
+
+    def fall(self, charge):
+        """t_e = t_f + t_df(V_od): HIT's falling edge from the pulse start."""
+        t_f = self.fall_crossing(charge)
+        if t_f is None:
+            return None
+        return t_f + self.disc_fall_delay(self.overdrive(charge))
+
+    def width(self, charge):
+        """T = t_e - t_hit: HIT's time over threshold; None where no HIT comes."""
+        t_hit, t_e = self.arrival(charge), self.fall(charge)
+        if t_hit is None:
+            return None
+        if t_e <= t_hit:
+            raise MeasureError(f"the model's HIT at {charge * 1e15:.3g} fC falls {(t_hit - t_e) * 1e12:.3g} ps before it rises")
+        return t_e - t_hit
 
     def min_charge(self):
         """The charge below which FOUT does not reach the firing level, so no HIT comes."""
         return REFERENCE_CHARGE * (self.threshold() - self.baseline) / self.peak(REFERENCE_CHARGE)
 
+
+# ----------------------------------------------------------------------------
+# Walk correction
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CorrectedWalk:
+    walk: np.polynomial.Polynomial  # w(T), seconds against seconds
+    raw: float                      # peak to peak of the held-out arrivals, s
+    residual: float                 # peak to peak of the held-out corrected arrivals, s
+
+
+def corrected_walk(channel, calibration=walk_correction.CALIBRATION_FC, held_out=walk_correction.HELD_OUT_FC):
+    """w(T) fitted on the model's widths and arrivals at the calibration charges (fC) and judged at
+    the held-out ones. None where a charge of either set gives no HIT."""
+
+    def timing(charges):
+        arrivals = [channel.arrival(charge * 1e-15) for charge in charges]
+        if None in arrivals:
+            return None
+        return np.array([channel.width(charge * 1e-15) for charge in charges]), np.array(arrivals)
+
+    fitted, judged = timing(calibration), timing(held_out)
+    if fitted is None or judged is None:
+        return None
+    walk = walk_correction.fit(*fitted)
+    return CorrectedWalk(walk, float(np.ptp(judged[1])), walk_correction.residual_walk(walk, *judged))

@@ -7,10 +7,12 @@ With --front, only step 1 runs and the fitted front end is printed. In full, at 
 mode that signoff sets:
   1. model_ac.sp     AC and .noise of the TIA and follower in the channel: Z_T, A_F, noise density
   2. model_disc.sp   the discriminator behind the real follower, fed the model's TOUT pulses at
-                     8 to 140 mV over VTH: its offset (trip-point search of VTH) and its delay
-                     against overdrive
-  3. model_channel.sp the whole channel at 11 fC, against the model's FOUT peak, arrival and jitter
-and prints the fitted parameters, the comparison, and the model's jitter and walk over charge.
+                     8 to 140 mV over VTH: its offset (trip-point search of VTH) and its rise and
+                     fall delays against overdrive
+  3. model_channel.sp the whole channel at 11 fC, against the model's FOUT peak, arrival, width
+                     and jitter
+and prints the fitted parameters, the comparison, the model's jitter and walk over charge, and its
+walk after the correction from HIT's width.
 """
 
 import argparse
@@ -20,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rules
-from .model import REFERENCE_CHARGE, THRESHOLD, Channel
+from .model import REFERENCE_CHARGE, THRESHOLD, Channel, corrected_walk
 from .model_fit import fit_delay, fit_one_pole, fit_two_pole
 from .spice import deck_body, printed, signoff_run, simulate
 from .waveform import MeasureError, column, one_pulse, read_points, read_table, value_at, window
@@ -31,10 +33,11 @@ TRAIN_PERIOD = 12e-9
 TRAIN_FIRST = 5e-9
 TRAIN_STOP = 77e-9                                # the tran of model_disc.sp
 PWL_STEP = 10e-12                                 # over the edge and peak: every point is a time step
-PWL_FINE = 2.5e-9                                 # past the HIT edge of the smallest pulse
+PWL_FINE = 2.5e-9                                 # past HIT's rise and FOUT's fall of every pulse
 PWL_TAIL_STEP = 100e-12                           # over the tail
 TABLE_CHARGES = (2, 4, 8, 11, 20, 40)             # fC, the model's jitter and walk
 CURVE_CHARGES = np.arange(2, 40.5, 0.5)           # fC, model_curve.txt for the datasheet
+CORRECTION_CHARGES = np.arange(6, 40.5, 0.5)      # fC, model_correction.txt: the walk bench's span
 CHANNEL_PULSE = 2e-9                              # pulse start in model_channel.sp
 OFFSET_RESOLUTION = 0.2e-3                        # widest bracket of the VTH search in model_disc.sp
 
@@ -87,12 +90,13 @@ def pulse_source(channel, tout_rest):
 
 
 def discriminator(folder, vdd):
-    """Offset from the VTH search, then delay against overdrive from the pulse train.
+    """Offset from the VTH search, then the rise and fall delays against overdrive from the train.
 
     The offset is the VTH at which HIT flips with FOUT at rest, less the rest level, from a
-    trip-point search as in the offset bench. The delay runs from FOUT crossing the firing level
-    (VTH less the offset) to HIT crossing half the supply; the overdrive is FOUT's peak over the
-    firing level.
+    trip-point search as in the offset bench. The rise delay runs from FOUT rising through the
+    firing level (VTH less the offset) to HIT rising through half the supply, the fall delay from
+    FOUT falling back through that level to HIT falling through half the supply. The overdrive is
+    FOUT's peak over the firing level. Returns the offset and the (overdrives, delays) of each edge.
     """
     search = read_points(folder / "model_offset.txt", ["vth_in", "hit_out", "fout"])
     flip = rules.trip_point(search["vth_in"], search["hit_out"], vdd / 2, OFFSET_RESOLUTION)
@@ -100,30 +104,38 @@ def discriminator(folder, vdd):
     table = read_table(folder / "model_disc.txt")
     time, hit, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
     level = float(np.median(column(table, "vth_in"))) - offset
-    overdrives, delays = [], []
+    rises, falls = ([], []), ([], [])
     for index in range(len(TRAIN_OVERDRIVES)):
         start = TRAIN_FIRST + index * TRAIN_PERIOD
         # Each pulse alone, so that one that does not fire borrows no edge from the next
         inside = (time >= start) & (time <= start + TRAIN_PERIOD)
-        delay, _ = rules.discriminator_timing(time[inside], hit[inside], fout[inside], level, start, vdd / 2)
-        if delay is not None and delay > 0:
-            overdrives.append(fout[inside].max() - level)
-            delays.append(delay)
-    return offset, overdrives, delays
+        overdrive = fout[inside].max() - level
+        fout_rise, fout_fall = rules.over_threshold(time[inside], fout[inside], level, start)
+        hit_rise, hit_fall = rules.over_threshold(time[inside], hit[inside], vdd / 2, start)
+        if None in (fout_rise, hit_rise) or hit_rise <= fout_rise:
+            continue
+        rises[0].append(overdrive)
+        rises[1].append(hit_rise - fout_rise)
+        if None not in (fout_fall, hit_fall) and hit_fall > fout_fall:
+            falls[0].append(overdrive)
+            falls[1].append(hit_fall - fout_fall)
+    return offset, rises, falls
 
 
 def channel_run(folder, vdd):
-    """FOUT peak over its rest level, HIT arrival and the slope at VTH of the one 11 fC pulse."""
+    """FOUT peak over its rest level, HIT arrival and width, and the slope at VTH of the one 11 fC pulse."""
     table = read_table(folder / "model_channel.txt")
     time, fout, hit = column(table, "time"), column(table, "fout"), column(table, "hit_out")
     start = one_pulse(time, column(table, "sensor"), "the channel run")
     baseline, threshold = value_at(time, fout, start), value_at(time, column(table, "vth_in"), start)
     _, pulse = window(time, fout, start, start + 6e-9)
     slope, _ = rules.slope_at(time, fout, threshold, start)
-    hit_rise, _ = rules.over_threshold(time, hit, vdd / 2, start)
+    hit_rise, hit_fall = rules.over_threshold(time, hit, vdd / 2, start)
     if hit_rise is None:
         raise MeasureError("HIT does not rise in the channel run at 11 fC")
-    return pulse.max() - baseline, hit_rise - start, slope
+    if hit_fall is None:
+        raise MeasureError("HIT does not fall again in the channel run at 11 fC")
+    return pulse.max() - baseline, hit_rise - start, hit_fall - hit_rise, slope
 
 
 def write_curve(path, channel, latest):
@@ -133,6 +145,15 @@ def write_curve(path, channel, latest):
         arrival, jitter = channel.arrival(charge * 1e-15), channel.jitter(charge * 1e-15)
         if arrival is not None and jitter is not None:
             lines.append(f"{charge:g} {jitter * 1e12:.6g} {(arrival - latest) * 1e12:.6g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_correction(path, channel, walk):
+    """The model's width and corrected arrival over the walk bench's span, as a table for the curves."""
+    lines = ["charge_fc tot_ns corrected_ps"]
+    for charge in CORRECTION_CHARGES:
+        arrival, width = channel.arrival(charge * 1e-15), channel.width(charge * 1e-15)
+        lines.append(f"{charge:g} {width * 1e9:.6g} {(arrival - walk(width)) * 1e12:.6g}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -168,28 +189,35 @@ def main(argv=None):
         # 2. The discriminator
         (folder / "model_pulses.spice").write_text(pulse_source(channel, tout_rest))
         run("model_disc")
-        channel.offset, overdrives, delays = discriminator(folder, vdd)
-        channel.delay, delay_error = fit_delay(overdrives, delays)
+        channel.offset, rises, falls = discriminator(folder, vdd)
+        channel.delay, delay_error = fit_delay(*rises)
+        channel.fall_delay, fall_error = fit_delay(*falls, signed=True)
         show("disc_offset_mv", channel.offset * 1e3)
         show("disc_delay_t0_ps", channel.delay[0] * 1e12)
         show("disc_delay_k_ps", channel.delay[1] * 1e12 * 1e-3 ** -channel.delay[2])   # ps at 1 mV
         show("disc_delay_n", channel.delay[2])
         show("disc_delay_fit_error_ps", delay_error * 1e12)
+        show("disc_fall_t0_ps", channel.fall_delay[0] * 1e12)
+        show("disc_fall_k_ps", channel.fall_delay[1] * 1e12 * 1e-3 ** -channel.fall_delay[2])
+        show("disc_fall_n", channel.fall_delay[2])
+        show("disc_fall_fit_error_ps", fall_error * 1e12)
         show("min_charge_fc", channel.min_charge() * 1e15)
 
         # 3. The whole channel at 11 fC
         run("model_channel", f".param t_pulse={CHANNEL_PULSE}")
-        peak, arrival, slope = channel_run(folder, vdd)
+        peak, arrival, width, slope = channel_run(folder, vdd)
         model_peak = channel.peak(REFERENCE_CHARGE)
         show("channel_peak_mv", peak * 1e3)
         show("model_peak_mv", model_peak * 1e3)
         show("peak_error_pct", abs(model_peak - peak) / peak * 100)
         show("channel_arrival_ns", arrival * 1e9)
+        show("channel_tot_ns", width * 1e9)
         show("channel_jitter_ps", rules.jitter(channel.noise(), slope) * 1e12)
         if channel.arrival(REFERENCE_CHARGE) is None or channel.jitter(REFERENCE_CHARGE) is None:
             print("the model gives no HIT at 11 fC, where the channel fires", file=sys.stderr)
         else:
             show("model_arrival_ns", channel.arrival(REFERENCE_CHARGE) * 1e9)
+            show("tot_11fc_ns", channel.width(REFERENCE_CHARGE) * 1e9)
             show("model_jitter_ps", channel.jitter(REFERENCE_CHARGE) * 1e12)
 
         # The model over charge; walk is the arrival less that at 40 fC
@@ -205,6 +233,15 @@ def main(argv=None):
                 continue
             show(f"model_jitter_{charge}fc_ps", jitter * 1e12)
         write_curve(folder / "model_curve.txt", channel, latest)
+
+        # Walk corrected from the width, fitted and judged on the walk bench's charges
+        correction = corrected_walk(channel)
+        if correction is None:
+            print(f"the model gives no HIT below {channel.min_charge() * 1e15:.3g} fC, so no walk correction over the walk train", file=sys.stderr)
+        else:
+            show("raw_walk_ps", correction.raw * 1e12)
+            show("residual_walk_ps", correction.residual * 1e12)
+            write_correction(folder / "model_correction.txt", channel, correction.walk)
         return 0
     except MeasureError as error:
         print(f"Error: model: {error}", file=sys.stderr)

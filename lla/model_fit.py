@@ -80,10 +80,17 @@ def fit_error(frequency, residual):
     return float(np.max(np.abs(np.expm1(gain[frequency <= 1e9]))))
 
 
-def fit_delay(overdrive, delay):
+def fit_delay(overdrive, delay, signed=False):
     """t_0, k, n of t_d = t_0 + k / V_od^n, from delays (s) at overdrives (V).
 
-    The fit is made in picoseconds and millivolts, where the three parameters are of a size.
+    The fit is made in picoseconds and millivolts, where the three parameters are of a size. The
+    rise delay falls with the overdrive, so k and n are held positive. With signed, for HIT's fall
+    delay, they may take either sign. That delay falls by about 50 ps over the train in slow mode,
+    fastest at the largest overdrives, and stays within 10 ps in fast mode (tt). The signed fit
+    starts from a linear fit in V_od^-n at each of four exponents and keeps the best result. Where
+    that betters a constant delay by less than 1 ps in the worst error, the constant is kept (k and
+    n of zero), because a near-flat delay otherwise ends with t_0 and k large, of opposite sign
+    and on their bounds.
     """
     overdrive, delay = np.asarray(overdrive, float), np.asarray(delay, float)
     if overdrive.shape != delay.shape or len(overdrive) < 4:
@@ -95,11 +102,26 @@ def fit_delay(overdrive, delay):
     def law(v, t0, k, n):
         return t0 + k / v ** n
 
-    start = [picoseconds.min(), (picoseconds.max() - picoseconds.min()) * millivolts.min() ** 0.5, 0.5]
-    try:
-        (t0, k, n), _ = optimize.curve_fit(law, millivolts, picoseconds, p0=start,
-                                           bounds=([0, 0, 0.02], [2000, 1e5, 3]))
-    except (RuntimeError, ValueError) as error:
-        raise MeasureError(f"the delay fit does not converge: {error}") from None
-    worst = float(np.max(np.abs(law(millivolts, t0, k, n) - picoseconds))) * 1e-12
-    return (t0 * 1e-12, k * 1e-12 * 1e-3 ** n, float(n)), worst
+    if signed:
+        bounds = ([0, -1e5, -3], [3000, 1e5, 3])
+        starts = []
+        for n in (-1, -0.5, 0.5, 1):
+            k, t0 = np.polyfit(millivolts ** -n, picoseconds, 1)
+            starts.append([float(np.clip(t0, 1, 2999)), float(np.clip(k, -9e4, 9e4)), n])
+    else:
+        bounds = ([0, 0, 0.02], [2000, 1e5, 3])
+        starts = [[picoseconds.min(), (picoseconds.max() - picoseconds.min()) * millivolts.min() ** 0.5, 0.5]]
+    fits, failure = [], None
+    for start in starts:
+        try:
+            parameters, _ = optimize.curve_fit(law, millivolts, picoseconds, p0=start, bounds=bounds)
+        except (RuntimeError, ValueError) as error:
+            failure = error
+            continue
+        fits.append((float(np.max(np.abs(law(millivolts, *parameters) - picoseconds))), tuple(parameters)))
+    if not fits:
+        raise MeasureError(f"the delay fit does not converge: {failure}")
+    worst, (t0, k, n) = min(fits)
+    if signed and np.ptp(picoseconds) / 2 < worst + 1:
+        worst, (t0, k, n) = np.ptp(picoseconds) / 2, ((picoseconds.max() + picoseconds.min()) / 2, 0.0, 0.0)
+    return (t0 * 1e-12, k * 1e-12 * 1e-3 ** n, float(n)), worst * 1e-12

@@ -1,18 +1,20 @@
 # ============================================================================
 # model_sweep.py    Tables of the channel model beside the transistor points
 # ============================================================================
-"""python3 -m lla.model_sweep MODEL_RUN POINTS_RUN OUT.rst
+"""python3 -m lla.model_sweep MODEL_RUN POINTS_RUN WALK_RUN OUT.rst
 
 MODEL_RUN is the --out of `signoff sim ... model` at the corners, POINTS_RUN that of
-`signoff sim ... hit jitter --at charge=8,11,40`. Every figure is read from the 'name = number'
-lines that the benches printed in their run folders.
+`signoff sim ... hit jitter --at charge=8,11,40` and WALK_RUN that of `signoff sim ... walk`.
+Every figure is read from the 'name = number' lines that the benches printed in their run folders.
 """
 
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 from .datasheet import source_of
+from .walk_correction import CALIBRATION_FC, HELD_OUT_FC
 from .waveform import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -22,7 +24,8 @@ POINT_CHARGES = (8, 11, 40)
 CONFIG = "signoff/channel.toml"
 COMMAND = """signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/model-sweep
 signoff sim signoff/channel.toml hit jitter --corner tt,ss_cold,ss_hot,ff_hot --at charge=8,11,40 --out build/model-points
-python3 -m lla.model_sweep build/model-sweep build/model-points doc/model_sweep.rst"""
+signoff sim signoff/channel.toml walk --corner tt,ss_cold,ss_hot,ff_hot --out build/model-walk
+python3 -m lla.model_sweep build/model-sweep build/model-points build/model-walk doc/model_sweep.rst"""
 FITTED = (("tia_kohm", "Z_T (kOhm)"), ("tia_f0_mhz", "f0 (MHz)"), ("tia_q", "Q"), ("follower_gain", "A_F"),
           ("follower_pole_ghz", "f_F (GHz)"), ("noise_uv", "noise (uV)"), ("disc_offset_mv", "V_os (mV)"),
           ("min_charge_fc", "Q_min (fC)"), ("peak_error_pct", "peak error (%)"))
@@ -55,6 +58,35 @@ def point_figures(run, bench, corner, charge, speed):
     return figures(Path(run) / "spec" / bench / f"{corner}_charge_{float(charge)}_speed_{speed}" / "post.log")
 
 
+def walk_figures(run, corner, speed):
+    return figures(Path(run) / "spec" / "walk" / f"{corner}_speed_{speed}" / "post.log")
+
+
+def walk_row(model, walk, where):
+    """Raw walk, residual walk and width at 11 fC, each of the model beside the walk bench's.
+
+    A figure left out reads as -- only where its reason was printed too: the model's smallest
+    charge above the walk train's, or a missed hit in the train. Else its absence raises.
+    """
+    names = ("raw_walk_ps", "residual_walk_ps", "tot_11fc_ns")
+    if need(model, "min_charge_fc", f"model at {where}") < min(CALIBRATION_FC):
+        modelled = [need(model, name, f"model at {where}") for name in names]
+    else:
+        modelled = [None, None, model.get("tot_11fc_ns")]
+    if need(walk, "hits_correct", f"walk at {where}") >= len(CALIBRATION_FC) + len(HELD_OUT_FC):
+        measured = [need(walk, name, f"walk at {where}") for name in names]
+    else:
+        measured = [None, None, walk.get("tot_11fc_ns")]
+    row = []
+    for form, model_value, walk_value in zip(("{:.1f}", "{:.2f}", "{:.3f}"), modelled, measured):
+        row += [cell(model_value, form), cell(walk_value, form)]
+    return row
+
+
+def listed(charges):
+    return ", ".join(str(charge) for charge in charges[:-1]) + f" and {charges[-1]}"
+
+
 def cell(value, form="{:.1f}"):
     return "--" if value is None else form.format(value)
 
@@ -67,7 +99,7 @@ def table(title, header, rows):
     return lines + [rule, ""]
 
 
-def sweep(model_run, points_run):
+def sweep(model_run, points_run, walk_run):
     lines = []
     rows = []
     for corner in CORNERS:
@@ -99,27 +131,38 @@ def sweep(model_run, points_run):
                            f"-- where no HIT comes):",
                            ["charge (fC)", "model jitter (ps)", "model walk (ps)", "transistor jitter (ps)", "transistor walk (ps)"],
                            rows)
+    rows = []
+    for corner in CORNERS:
+        for speed, mode in MODES.items():
+            where = f"{corner} {mode}"
+            rows.append([corner, mode] + walk_row(model_figures(model_run, corner, speed), walk_figures(walk_run, corner, speed), where))
+    lines += table("Walk over the held-out charges before and after the correction from HIT's width, and the width "
+                   "at 11 fC, by corner and mode (-- where a charge of the walk train gives no HIT):",
+                   ["corner", "mode", "model raw (ps)", "transistor raw (ps)", "model residual (ps)",
+                    "transistor residual (ps)", "model width (ns)", "transistor width (ns)"], rows)
     return lines
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m lla.model_sweep MODEL_RUN POINTS_RUN OUT.rst", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: python3 -m lla.model_sweep MODEL_RUN POINTS_RUN WALK_RUN OUT.rst", file=sys.stderr)
         return 2
-    model_run, points_run, out = argv
+    model_run, points_run, walk_run, out = argv
     try:
-        body = sweep(model_run, points_run)
+        body = sweep(model_run, points_run, walk_run)
     except MeasureError as error:
         print(f"Error: model_sweep: {error}", file=sys.stderr)
         return 1
+    sources = ("The model figures come from the model bench at each corner and mode, fitted to block simulations "
+               "of the channel. The transistor points come from the hit bench (arrival), the jitter bench (.noise "
+               "at FOUT over the transient slope at VTH) and the walk bench (arrival and width of HIT from "
+               f"{min(CALIBRATION_FC)} to {max(CALIBRATION_FC)} fC) on the whole channel. In both, {source_of(CONFIG)}. "
+               f"The walk correction, a cubic in HIT's width, is fitted on {listed(CALIBRATION_FC)} fC and judged "
+               f"on {listed(HELD_OUT_FC)} fC, on the model's own widths and arrivals as on the transistors'.")
     head = ["Channel model against charge", "============================", "",
             "Generated by ``make model-sweep`` with lla/model_sweep.py; do not edit. The commands:", "",
-            "::", ""] + ["    " + line for line in COMMAND.splitlines()] + [
-            "", "The model figures come from the model bench at each corner and mode, fitted to block",
-            "simulations of the channel. The transistor points come from the hit bench (arrival) and the",
-            "jitter bench (.noise at FOUT over the transient slope at VTH) on the whole channel. In both,",
-            f"{source_of(CONFIG)}.", ""]
+            "::", ""] + ["    " + line for line in COMMAND.splitlines()] + [""] + textwrap.wrap(sources, 95) + [""]
     Path(out).write_text("\n".join(head + body))
     return 0
 

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, rules
-from .waveform import (MeasureError, column, edges, one_pulse, pulse_charges, pulse_starts, read_points,
+from . import loop, rules, walk_correction
+from .waveform import (MeasureError, column, edges, longest_step, one_pulse, pulse_charges, pulse_starts, read_points,
                        read_table, supply, value_at, window)
 
 
@@ -124,26 +124,97 @@ def linearity(folder, vdd):
     show("nonlinearity_pct", rules.nonlinearity(charges, peaks))
 
 
+# Walk train: the correction is fitted on these charges and judged on the others up to 45 fC.
+# Charges above that are the large charges, each of which must give one HIT edge.
+LARGEST_WALK_FC = 45
+RESOLUTION_FC = 11
+WALK_SPAN_FC = (8, 40)
+SLOPE_SPAN = 10e-12
+EDGE_STEP  = 10e-12       # longest time step allowed round a timed HIT edge
+
+
+def nominal_charges(charges):
+    """Charges in fC to two figures, failing on a pulse that is not within 2% of such a charge."""
+    nominal = []
+    for charge in charges:
+        whole = round(float(f"{charge * 1e15:.2g}"))
+        if whole < 1 or abs(charge * 1e15 - whole) > 0.02 * whole:
+            raise MeasureError(f"a pulse of {charge * 1e15:.3g} fC is not a charge of two figures in fC")
+        nominal.append(whole)
+    if len(set(nominal)) != len(nominal):
+        raise MeasureError("two pulses of the train carry the same charge")
+    return nominal
+
+
 def walk(folder, vdd):
-    """Correct hits and arrivals over a train of charges, and the walk from the smallest to the largest."""
+    """Hits, arrivals and widths over the walk train, the correction from the width, and the large charges."""
     table = read_table(folder / "walk.txt")
     time, out, sensor = column(table, "time"), column(table, "hit_out"), column(table, "sensor")
+    fout, threshold = column(table, "fout"), column(table, "vth_in")
     starts = pulse_starts(time, sensor)
-    charges = pulse_charges(time, sensor, starts)
-    if len(starts) < 2:
-        raise MeasureError(f"the walk bench holds {len(starts)} pulses, not two or more")
-    arrivals, correct = {}, 0
-    for index, (start, charge) in enumerate(zip(starts, charges)):
-        quiet_from = time[0] if index == 0 else starts[index - 1] + rules.RELEASE
-        good, arrival = rules.hit_correct(time, out, start, level_of(vdd), quiet_from=quiet_from)
+    charges = nominal_charges(pulse_charges(time, sensor, starts))
+    train = [(start, charge) for start, charge in zip(starts, charges) if charge <= LARGEST_WALK_FC]
+    large = [(start, charge) for start, charge in zip(starts, charges) if charge > LARGEST_WALK_FC]
+    if len(train) < 2:
+        raise MeasureError(f"the walk bench holds {len(train)} pulses up to {LARGEST_WALK_FC} fC, not two or more")
+    level = level_of(vdd)
+
+    # Walk train
+    arrivals, widths, correct = {}, {}, 0
+    for index, (start, charge) in enumerate(train):
+        quiet_from = time[0] if index == 0 else train[index - 1][0] + rules.RELEASE
+        good, arrival = rules.hit_correct(time, out, start, level, quiet_from=quiet_from)
         correct += int(good)
-        if good:
-            arrivals[charge] = arrival
-            show(f"arrival_{round(charge * 1e15)}fc_ns", arrival * 1e9)
+        show(f"correct_{charge}fc", int(good))
+        rise, fall = rules.over_threshold(time, out, level, start)
+        if good and fall is not None:
+            for edge in (rise, fall):
+                step = longest_step(time, edge - 20e-12, edge + 20e-12)
+                if step > EDGE_STEP:
+                    raise MeasureError(f"HIT's edge at {charge} fC lies on a step of {step * 1e12:.3g} ps, outside the step grid")
+            arrivals[charge], widths[charge] = arrival, fall - rise
+            show(f"arrival_{charge}fc_ns", arrival * 1e9)
+            show(f"tot_{charge}fc_ns", (fall - rise) * 1e9)
     show("hits_correct", correct)
-    smallest, largest = min(charges), max(charges)
-    if smallest in arrivals and largest in arrivals:
-        show("walk_ps", (arrivals[smallest] - arrivals[largest]) * 1e12)
+    if all(charge in arrivals for charge in WALK_SPAN_FC):
+        show("walk_ps", (arrivals[WALK_SPAN_FC[0]] - arrivals[WALK_SPAN_FC[1]]) * 1e12)
+
+    # Correction fitted on the calibration charges and judged on the others
+    fitted = [charge for _, charge in train if charge in walk_correction.CALIBRATION_FC]
+    held_out = [charge for _, charge in train if charge not in walk_correction.CALIBRATION_FC]
+    if all(charge in arrivals for _, charge in train) and held_out:
+        correction = walk_correction.fit([widths[q] for q in fitted], [arrivals[q] for q in fitted])
+        show("raw_walk_ps", np.ptp([arrivals[q] for q in held_out]) * 1e12)
+        show("residual_walk_ps", walk_correction.residual_walk(
+            correction, [widths[q] for q in held_out], [arrivals[q] for q in held_out]) * 1e12)
+
+        # Resolution at 11 fC: FOUT noise over its slopes where it rises and falls through VTH
+        if RESOLUTION_FC in arrivals:
+            noise = read_table(folder / "noise.txt")
+            rms = rules.integrated_noise(column(noise, "frequency").real, np.abs(column(noise, "fout_density")))
+            start = dict((charge, start) for start, charge in train)[RESOLUTION_FC]
+            vth = value_at(time, threshold, start)
+            rising, _ = rules.slope_at(time, fout, vth, start, "rise", SLOPE_SPAN)
+            falling, _ = rules.slope_at(time, fout, vth, start, "fall", SLOPE_SPAN)
+            arrival_jitter, width_jitter = rules.jitter(rms, rising), rules.jitter(rms, -falling)
+            slope = walk_correction.slope(correction, widths[RESOLUTION_FC])
+            resolution = walk_correction.corrected_resolution(arrival_jitter, width_jitter, slope)
+            show("arrival_jitter_ps", arrival_jitter * 1e12)
+            show("tot_jitter_ps", width_jitter * 1e12)
+            show("walk_slope", slope)
+            show("corrected_resolution_ps", resolution * 1e12)
+            show("resolution_ratio", resolution / arrival_jitter)
+
+    # Large charges: one HIT edge each, and HIT low again before the next pulse
+    if large:
+        single = 0
+        for index, (start, charge) in enumerate(large):
+            stop = large[index + 1][0] if index + 1 < len(large) else time[-1]
+            rises = rules.rises_between(time, out, level, start, stop)
+            low_again = value_at(time, out, stop) < level
+            show(f"rises_{charge}fc", len(rises))
+            single += int(len(rises) == 1 and low_again)
+        show("large_single_hits", single)
 
 
 def mode(folder, vdd):
@@ -207,7 +278,7 @@ def arm(folder, vdd):
     show("hit_runts", runts)
 
 
-BLOCKS = ("bias", "tia", "follower", "disc", "wake")
+BLOCKS = ("bias", "tia", "follower", "disc", "wake", "inject")
 
 
 def noise_share(folder, vdd):

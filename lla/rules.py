@@ -155,15 +155,18 @@ def integrated_noise(frequency, density, low=1e5, high=1e10):
     return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
 
 
-def slope_at(time, signal, threshold, after):
-    """Slope of signal where it first rises through threshold after a given time."""
-    edges = [edge for edge in crossings(time, signal, threshold, "rise") if edge >= after]
+def slope_at(time, signal, threshold, after, direction="rise", span=None):
+    """Slope of signal where it first crosses threshold in the given direction after a given time.
+
+    The slope is taken over span either side of the crossing, by default two median steps.
+    """
+    edges = [edge for edge in crossings(time, signal, threshold, direction) if edge >= after]
     if not edges:
-        raise MeasureError(f"the signal never rises through {threshold:.4g} V after {after:.4g} s")
+        raise MeasureError(f"the signal never {direction}s through {threshold:.4g} V after {after:.4g} s")
     edge = edges[0]
-    step = max(np.median(np.diff(time)), 1e-13)
-    before, later = value_at(time, signal, edge - 2 * step), value_at(time, signal, edge + 2 * step)
-    return (later - before) / (4 * step), edge
+    span = 2 * max(np.median(np.diff(time)), 1e-13) if span is None else span
+    before, later = value_at(time, signal, edge - span), value_at(time, signal, edge + span)
+    return (later - before) / (2 * span), edge
 
 
 def jitter(noise_rms, slope):

@@ -22,7 +22,7 @@ QUIET_TRIES = 4
 TOLERANCE   = {0: 60e-12, 1: 30e-12}     # the mode's jitter limit
 SETTLED     = 6                          # pulses in the settled run
 GRID_STEP   = 18e-12                     # steps of 9.5 ps at most, see step_grid
-GRID_SPAN   = 2.0e-9                     # from each pulse start, over the HIT edge
+GRID_SPAN   = 1.7e-9                     # from each pulse start, over the HIT edge
 
 
 def step_grid(first, period, span=GRID_SPAN, step=GRID_STEP):

@@ -120,6 +120,15 @@ def window(time, value, start, stop):
     return times, values
 
 
+def longest_step(time, start, stop):
+    """The longest time step that overlaps start to stop."""
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    last = min(np.searchsorted(time, stop, side="left"), len(time) - 1)
+    if last <= first:
+        raise MeasureError(f"the run holds no step from {start:.4g} to {stop:.4g} s")
+    return float(np.diff(time[first:last + 1]).max())
+
+
 def average(time, value, start, stop):
     times, values = window(time, value, start, stop)
     return float(np.trapezoid(values, times) / (stop - start))
@@ -129,15 +138,25 @@ def average(time, value, start, stop):
 # Sensor pulses
 # ----------------------------------------------------------------------------
 
-def pulse_starts(time, current, fraction=0.01):
-    """Start times of the sensor's current pulses: the last quiet sample before each rise."""
+def pulse_starts(time, current, fraction=0.01, span=3e-9):
+    """Start times of the sensor's current pulses: the last quiet sample before each rise.
+
+    Quiet is judged against each pulse's own peak within span, so that a small pulse in a train
+    of large ones starts at its own corner and not where it reaches the largest one's floor.
+    """
     magnitude = np.abs(current)
     peak = magnitude.max()
     if not peak > 0:
         raise MeasureError("the sensor current holds no pulse")
     quiet = magnitude <= fraction * 1e-2 * peak
-    rising = np.nonzero(quiet[:-1] & ~quiet[1:])[0]
-    return [float(time[index]) for index in rising]
+    starts = []
+    for index in np.nonzero(quiet[:-1] & ~quiet[1:])[0]:
+        stop = np.searchsorted(time, time[index] + span, side="right")
+        floor = fraction * 1e-2 * magnitude[index:stop].max()
+        while index > 0 and magnitude[index] > floor:
+            index -= 1
+        starts.append(float(time[index]))
+    return starts
 
 
 def one_pulse(time, current, where):

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 from conftest import VDD, logic_wave, triangle_train, write_table
 
-from lla import model_bench, model_sweep
-from lla.model import FALL, PEAK_CURRENT, REFERENCE_CHARGE, RISE, Channel, sensor_current, sensor_spectrum
+from lla import model_bench, model_sweep, plots, walk_correction
+from lla.model import (FALL, PEAK_CURRENT, REFERENCE_CHARGE, RISE, THRESHOLD, Channel, corrected_walk, sensor_current,
+                       sensor_spectrum)
 from lla.model_fit import fit_delay, fit_one_pole, fit_two_pole
 from lla.spice import printed, signoff_run
 from lla.waveform import MeasureError, one_pulse
@@ -23,15 +24,20 @@ def two_real_poles(f1, f2, r_t=5e3, a_f=0.8, f_f=3e9):
     return Channel(r_t, np.sqrt(f1 * f2), np.sqrt(f1 * f2) / (f1 + f2), a_f, f_f)
 
 
-def convolved_peak(f1, f2, f_f, r_t=5e3, a_f=0.8, charge=REFERENCE_CHARGE):
-    """Peak of the triangle through three real poles, by direct convolution with the impulse response."""
+def convolved_pulse(f1, f2, f_f, r_t=5e3, a_f=0.8, charge=REFERENCE_CHARGE):
+    """FOUT less its baseline for the triangle through three real poles, by direct convolution
+    with the impulse response."""
     step = 0.5e-12
     time = np.arange(0, 8e-9, step)
     poles = 2 * np.pi * np.array([f1, f2, f_f])
     # Partial fractions of r_t a_f p1 p2 p3 / ((s + p1)(s + p2)(s + p3))
     impulse = sum(np.exp(-pole * time) / np.prod([other - pole for other in poles if other != pole]) for pole in poles)
     impulse *= r_t * a_f * np.prod(poles)
-    return (np.convolve(sensor_current(time, charge), impulse)[:len(time)] * step).max()
+    return time, np.convolve(sensor_current(time, charge), impulse)[:len(time)] * step
+
+
+def convolved_peak(f1, f2, f_f, r_t=5e3, a_f=0.8, charge=REFERENCE_CHARGE):
+    return convolved_pulse(f1, f2, f_f, r_t, a_f, charge)[1].max()
 
 
 # ----------------------------------------------------------------------------
@@ -129,6 +135,110 @@ def test_the_model_without_a_noise_density_fails():
 
 
 # ----------------------------------------------------------------------------
+# HIT's fall, width and the walk correction
+# ----------------------------------------------------------------------------
+
+def following(**parameters):
+    """A channel whose FOUT is the sensor triangle times 5 kOhm: 75 mV at 11 fC, baseline 0.2 V."""
+    return Channel(5e3, 500e9, 0.5, 1.0, 5e12, baseline=0.2, **parameters)
+
+
+def test_the_width_runs_from_the_arrival_to_fouts_fall_plus_the_fall_delay():
+    channel = following(delay=(300e-12, 100e-12 * 1e-3, 1.0), fall_delay=(800e-12, 50e-12 * 1e-3 ** 0.5, 0.5))
+    # Over 20 mV from 20/75 of the rise to 55/75 of the fall, with 55 mV of overdrive
+    rise, fall = 20 / 75 * RISE, RISE + 55 / 75 * FALL
+    rise_delay, fall_delay = 300e-12 + 100e-12 / 55, 800e-12 + 50e-12 / np.sqrt(55)
+    assert channel.fall_crossing(REFERENCE_CHARGE) == pytest.approx(fall, abs=2e-12)
+    assert channel.fall(REFERENCE_CHARGE) == pytest.approx(fall + fall_delay, abs=2e-12)
+    assert channel.width(REFERENCE_CHARGE) == pytest.approx(fall + fall_delay - rise - rise_delay, abs=1e-12)
+    # A positive offset fires early and falls late, at 15 mV, with 60 mV of overdrive
+    channel.offset = 5e-3
+    rise, fall = 15 / 75 * RISE, RISE + 60 / 75 * FALL
+    rise_delay, fall_delay = 300e-12 + 100e-12 / 60, 800e-12 + 50e-12 / np.sqrt(60)
+    assert channel.width(REFERENCE_CHARGE) == pytest.approx(fall + fall_delay - rise - rise_delay, abs=1e-12)
+
+
+def test_the_fall_through_real_poles_matches_a_direct_convolution():
+    f1, f2, f_f = 400e6, 1.6e9, 3e9
+    channel = two_real_poles(f1, f2, f_f=f_f)
+    channel.baseline, channel.delay, channel.fall_delay = 0.2, (300e-12, 0.0, 1.0), (850e-12, -3e-12 * 1e-3 ** -0.6, -0.6)
+    time, pulse = convolved_pulse(f1, f2, f_f)
+    above = np.nonzero(pulse >= THRESHOLD)[0]
+    first, last = above[0], above[-1]
+    rise = np.interp(THRESHOLD, pulse[first - 1:first + 1], time[first - 1:first + 1])
+    fall = np.interp(THRESHOLD, pulse[last:last + 2][::-1], time[last:last + 2][::-1])
+    overdrive = pulse.max() - THRESHOLD
+    fall_delay = 850e-12 - 3e-12 * (overdrive / 1e-3) ** 0.6
+    assert channel.fall_crossing(REFERENCE_CHARGE) == pytest.approx(fall, abs=1e-12)
+    assert channel.width(REFERENCE_CHARGE) == pytest.approx(fall + fall_delay - rise - 300e-12, abs=1.5e-12)
+
+
+def test_no_hit_gives_no_fall_and_a_fall_before_the_rise_or_past_the_span_fails():
+    channel = following(delay=(300e-12, 0.0, 1.0))
+    assert channel.fall(2e-15) is None and channel.width(2e-15) is None
+    # FOUT is over 20 mV for 70 ps at 21 mV of peak, which the 300 ps rise delay outlasts
+    with pytest.raises(MeasureError):
+        channel.width(REFERENCE_CHARGE * 21 / 75)
+    # A 30 MHz follower pole holds FOUT over the level for 15 ns, past the model's span
+    with pytest.raises(MeasureError):
+        Channel(5e4, 500e9, 0.5, 1.0, 30e6).fall(40e-15)
+
+
+def timing_by_hand(charge, rise_delay, fall_delay):
+    """Arrival and width of the following() channel at a charge in fC, from the triangle alone."""
+    peak = 75e-3 * charge / 11
+    rise, fall = THRESHOLD / peak * RISE, RISE + (1 - THRESHOLD / peak) * FALL
+    overdrive = peak - THRESHOLD
+    return rise + rise_delay(overdrive), fall + fall_delay(overdrive) - rise - rise_delay(overdrive)
+
+
+def test_constant_delays_leave_no_walk_after_the_correction():
+    # Arrival and width are then both linear in 1/charge, so the cubic takes out all the walk
+    channel = following(delay=(300e-12, 0.0, 1.0), fall_delay=(850e-12, 0.0, 1.0))
+    correction = corrected_walk(channel)
+    assert correction.raw == pytest.approx(THRESHOLD * RISE * 11 / 75e-3 * (1 / 7 - 1 / 30), abs=1e-12)
+    assert correction.residual < 0.05e-12
+
+
+def test_the_models_residual_walk_is_that_of_its_own_timing():
+    channel = following(delay=(250e-12, 600e-12 * 1e-3 ** 0.5, 0.5), fall_delay=(910e-12, -2.6e-12 * 1e-3 ** -0.6, -0.6))
+
+    def rise_delay(overdrive):
+        return 250e-12 + 600e-12 * (overdrive / 1e-3) ** -0.5
+
+    def fall_delay(overdrive):
+        return 910e-12 - 2.6e-12 * (overdrive / 1e-3) ** 0.6
+
+    fitted = np.array([timing_by_hand(q, rise_delay, fall_delay) for q in walk_correction.CALIBRATION_FC])
+    judged = np.array([timing_by_hand(q, rise_delay, fall_delay) for q in walk_correction.HELD_OUT_FC])
+    walk = walk_correction.fit(fitted[:, 1], fitted[:, 0])
+    residual = walk_correction.residual_walk(walk, judged[:, 1], judged[:, 0])
+    correction = corrected_walk(channel)
+    assert residual > 1e-12
+    assert correction.residual == pytest.approx(residual, abs=0.1e-12)
+    assert correction.raw == pytest.approx(np.ptp(judged[:, 0]), abs=1e-12)
+
+
+def test_the_correction_table_holds_the_width_and_the_corrected_arrival(tmp_path):
+    channel = following(delay=(300e-12, 0.0, 1.0), fall_delay=(850e-12, 0.0, 1.0))
+    model_bench.write_correction(tmp_path / "model_correction.txt", channel, corrected_walk(channel).walk)
+    lines = (tmp_path / "model_correction.txt").read_text().splitlines()
+    assert lines[0] == "charge_fc tot_ns corrected_ps"
+    table = np.loadtxt(tmp_path / "model_correction.txt", skiprows=1)
+    assert table[:, 0] == pytest.approx(model_bench.CORRECTION_CHARGES)
+    _, width = timing_by_hand(11, lambda v: 300e-12, lambda v: 850e-12)
+    assert table[table[:, 0] == 11, 1] == pytest.approx(width * 1e9, abs=1e-3)
+    assert np.abs(table[:, 2]).max() < 0.05
+
+
+def test_a_channel_that_misses_a_walk_charge_gives_no_correction():
+    # Firing 40 mV over the baseline, the channel needs 5.9 fC, so 6 fC fires and 5 fC does not
+    channel = following(offset=-20e-3, delay=(300e-12, 0.0, 1.0), fall_delay=(850e-12, 0.0, 1.0))
+    assert corrected_walk(channel) is not None
+    assert corrected_walk(channel, calibration=(5, 8, 11, 16, 25, 40)) is None
+
+
+# ----------------------------------------------------------------------------
 # Fits
 # ----------------------------------------------------------------------------
 
@@ -172,6 +282,28 @@ def test_the_delay_fit_recovers_its_law():
         fit_delay(-overdrive, delay)
 
 
+def test_the_signed_delay_fit_recovers_a_fall_delay_that_shrinks_faster_at_large_overdrive():
+    overdrive = np.array([10.6, 16.8, 28.1, 48.8, 85.5, 149.8]) * 1e-3
+    delay = 910e-12 - 2.6e-12 * (overdrive / 1e-3) ** 0.62
+    (t0, k, n), worst = fit_delay(overdrive, delay, signed=True)
+    assert (t0, k * 1e-3 ** -n, n) == pytest.approx((910e-12, -2.6e-12, -0.62), rel=1e-3)
+    assert worst < 0.01e-12
+    # The rise fit, held to a falling law, cannot follow it
+    assert fit_delay(overdrive, delay)[1] > 3e-12
+
+
+def test_the_signed_delay_fit_keeps_its_law_or_else_a_constant():
+    overdrive = np.array([12.9, 18.9, 30, 50, 85.3, 146.5]) * 1e-3
+    delay = 1098e-12 + 180e-12 * (overdrive / 1e-3) ** -0.94
+    (t0, k, n), _ = fit_delay(overdrive, delay, signed=True)
+    assert (t0, k * 1e-3 ** -n, n) == pytest.approx((1098e-12, 180e-12, 0.94), rel=1e-3)
+    # A delay that dips by 9 ps and comes back is held at the middle of its span
+    delay = np.array([859.3, 854.5, 852.1, 852.3, 855.0, 860.7]) * 1e-12
+    (t0, k, n), worst = fit_delay(overdrive, delay, signed=True)
+    assert (t0, k, n) == (pytest.approx(856.4e-12, abs=0.01e-12), 0, 0)
+    assert worst == pytest.approx(4.3e-12, abs=0.01e-12)
+
+
 # ----------------------------------------------------------------------------
 # The model bench's measurements on synthetic tables
 # ----------------------------------------------------------------------------
@@ -189,9 +321,11 @@ def write_search(path, rest, flip, window=16e-3, steps=10):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_discriminator(folder, offset, delays, level_shift=0.0, silent=()):
-    """An offset sweep that flips at rest + offset, and a train whose HIT rises delays after FOUT crosses VTH - offset."""
+def write_discriminator(folder, offset, delays, fall_delays=None, level_shift=0.0, silent=()):
+    """An offset sweep that flips at rest + offset, and a train whose HIT rises delays after FOUT
+    rises through VTH - offset and falls fall_delays (850 ps unless given) after FOUT falls through it."""
     rest, vth = 0.2, 0.22
+    fall_delays = np.full(len(delays), 850e-12) if fall_delays is None else fall_delays
     write_search(folder / "model_offset.txt", rest, rest + offset)
     time = np.arange(0, model_bench.TRAIN_STOP, 10e-12)
     starts = [model_bench.TRAIN_FIRST + index * model_bench.TRAIN_PERIOD for index in range(len(delays))]
@@ -199,10 +333,11 @@ def write_discriminator(folder, offset, delays, level_shift=0.0, silent=()):
     fout = rest + sum(peak / PEAK_CURRENT * triangle_train(time, [start]) for start, peak in zip(starts, peaks))
     level = vth - offset + level_shift
     highs = []
-    for index, (start, peak, delay) in enumerate(zip(starts, peaks, delays)):
-        crossing = start + (level - rest) / peak * RISE
+    for index, (start, peak, delay, fall_delay) in enumerate(zip(starts, peaks, delays, fall_delays)):
+        rising = start + (level - rest) / peak * RISE
+        falling = start + RISE + (1 - (level - rest) / peak) * FALL
         if index not in silent:
-            highs.append((crossing + delay, start + 5e-9))
+            highs.append((rising + delay, falling + fall_delay))
     write_table(folder / "model_disc.txt", {"time": time, "hit_out": logic_wave(time, highs, edge=20e-12), "fout": fout,
                                             "vth_in": np.full(len(time), vth), "tout": fout})
     return rest + peaks - (vth - offset)
@@ -210,29 +345,46 @@ def write_discriminator(folder, offset, delays, level_shift=0.0, silent=()):
 
 def test_the_discriminator_offset_and_delays_are_measured(tmp_path):
     delays = np.linspace(500e-12, 370e-12, len(model_bench.TRAIN_OVERDRIVES))
-    overdrives = write_discriminator(tmp_path, 3e-3, delays)
-    offset, measured_overdrives, measured_delays = model_bench.discriminator(tmp_path, VDD)
+    fall_delays = np.linspace(900e-12, 850e-12, len(model_bench.TRAIN_OVERDRIVES))
+    overdrives = write_discriminator(tmp_path, 3e-3, delays, fall_delays)
+    offset, (rise_overdrives, rise_delays), (fall_overdrives, measured_falls) = model_bench.discriminator(tmp_path, VDD)
     assert offset == pytest.approx(3e-3, abs=0.2e-3)
-    assert measured_overdrives == pytest.approx(list(overdrives), rel=0.015, abs=0.4e-3)   # peaks sampled every 10 ps
-    # HIT's 20 ps edge puts half the supply 10 ps after the start of its rise
-    assert measured_delays == pytest.approx(list(delays + 10e-12), abs=3e-12)
+    assert rise_overdrives == pytest.approx(list(overdrives), rel=0.015, abs=0.4e-3)   # peaks sampled every 10 ps
+    assert fall_overdrives == rise_overdrives
+    # HIT's 20 ps edges cross half the supply 10 ps after the rise starts and 10 ps before the fall ends
+    assert rise_delays == pytest.approx(list(delays + 10e-12), abs=3e-12)
+    assert measured_falls == pytest.approx(list(fall_delays - 10e-12), abs=3e-12)
 
 
 def test_a_negative_offset_moves_the_firing_level_up(tmp_path):
     delays = np.full(len(model_bench.TRAIN_OVERDRIVES), 400e-12)
     write_discriminator(tmp_path, -3e-3, delays)
-    offset, _, measured = model_bench.discriminator(tmp_path, VDD)
+    offset, (_, rise_delays), (_, fall_delays) = model_bench.discriminator(tmp_path, VDD)
     assert offset == pytest.approx(-3e-3, abs=0.2e-3)
-    assert measured == pytest.approx(list(delays + 10e-12), abs=3e-12)
+    assert rise_delays == pytest.approx(list(delays + 10e-12), abs=3e-12)
+    assert fall_delays == pytest.approx([840e-12] * len(delays), abs=3e-12)
 
 
 def test_a_pulse_that_does_not_fire_gives_no_delay_and_borrows_none(tmp_path):
     delays = np.linspace(500e-12, 370e-12, len(model_bench.TRAIN_OVERDRIVES))
     overdrives = write_discriminator(tmp_path, 0, delays, silent=(0, 3))
-    _, measured_overdrives, measured = model_bench.discriminator(tmp_path, VDD)
+    _, (rise_overdrives, rise_delays), (_, fall_delays) = model_bench.discriminator(tmp_path, VDD)
     kept = [index for index in range(len(delays)) if index not in (0, 3)]
-    assert measured == pytest.approx(list(delays[kept] + 10e-12), abs=3e-12)
-    assert measured_overdrives == pytest.approx(list(overdrives[kept]), rel=0.015, abs=0.4e-3)
+    assert rise_delays == pytest.approx(list(delays[kept] + 10e-12), abs=3e-12)
+    assert rise_overdrives == pytest.approx(list(overdrives[kept]), rel=0.015, abs=0.4e-3)
+    assert fall_delays == pytest.approx([840e-12] * len(kept), abs=3e-12)
+
+
+def test_a_hit_that_stays_high_gives_a_rise_delay_but_no_fall_delay(tmp_path):
+    delays = np.full(len(model_bench.TRAIN_OVERDRIVES), 400e-12)
+    fall_delays = np.full(len(delays), 850e-12)
+    # The third HIT falls 0.2 ns into the next pulse's window, before that pulse's own rise
+    fall_delays[2] = 10.95e-9
+    write_discriminator(tmp_path, 0, delays, fall_delays)
+    _, (rise_overdrives, _), (fall_overdrives, measured_falls) = model_bench.discriminator(tmp_path, VDD)
+    assert len(rise_overdrives) == len(delays)
+    assert fall_overdrives == [rise_overdrives[index] for index in range(len(delays)) if index != 2]
+    assert measured_falls == pytest.approx([840e-12] * (len(delays) - 1), abs=3e-12)
 
 
 def test_a_missing_or_garbled_discriminator_table_fails(tmp_path):
@@ -254,27 +406,32 @@ def test_an_offset_outside_the_search_window_or_a_short_search_fails(tmp_path):
         model_bench.discriminator(tmp_path, VDD)
 
 
-def write_channel(folder, arrival, peak=46e-3, rest=0.2, hit=True):
+def write_channel(folder, arrival, peak=46e-3, rest=0.2, hit=True, stop=8e-9):
     time = np.arange(0, 30e-9, 5e-12)
     sensor = triangle_train(time, [2e-9])
     fout = rest + peak / PEAK_CURRENT * sensor
-    out = logic_wave(time, [(2e-9 + arrival, 8e-9)], edge=20e-12) if hit else np.zeros_like(time)
+    out = logic_wave(time, [(2e-9 + arrival, stop)], edge=20e-12) if hit else np.zeros_like(time)
     write_table(folder / "model_channel.txt", {"time": time, "hit_out": out, "fout": fout,
                                                "vth_in": np.full(len(time), rest + 0.02), "sensor": sensor})
 
 
-def test_the_channel_run_gives_peak_arrival_and_slope(tmp_path):
+def test_the_channel_run_gives_peak_arrival_width_and_slope(tmp_path):
     write_channel(tmp_path, 0.9e-9)
-    peak, arrival, slope = model_bench.channel_run(tmp_path, VDD)
+    peak, arrival, width, slope = model_bench.channel_run(tmp_path, VDD)
     assert peak == pytest.approx(46e-3, rel=1e-3)
     assert arrival == pytest.approx(0.91e-9, abs=2e-12)
+    # HIT is at half the supply from 2.91 to 7.99 ns
+    assert width == pytest.approx(5.08e-9, abs=2e-12)
     assert slope == pytest.approx(46e-3 / RISE, rel=0.01)
 
 
-def test_a_channel_run_without_hit_or_table_fails(tmp_path):
+def test_a_channel_run_without_hit_its_fall_or_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.channel_run(tmp_path, VDD)
     write_channel(tmp_path, 0.9e-9, hit=False)
+    with pytest.raises(MeasureError):
+        model_bench.channel_run(tmp_path, VDD)
+    write_channel(tmp_path, 0.9e-9, stop=40e-9)
     with pytest.raises(MeasureError):
         model_bench.channel_run(tmp_path, VDD)
 
@@ -322,6 +479,104 @@ def test_the_sweep_reads_printed_figures_and_fails_on_a_garbled_one(tmp_path):
         model_sweep.figures(log)
     with pytest.raises(MeasureError):
         model_sweep.figures(tmp_path / "absent.log")
+
+
+WALK_FC = sorted(walk_correction.CALIBRATION_FC + walk_correction.HELD_OUT_FC)
+
+
+def walk_log(hits=len(WALK_FC), residual=3.5, leave_out=()):
+    """post.log of a walk bench whose arrival is 2 ns less half the width, and 2 ps later on the
+    held-out charges."""
+    figures = {}
+    for charge in WALK_FC[:hits]:
+        width = 0.9 + charge / 40
+        late = 2e-3 if charge in walk_correction.HELD_OUT_FC else 0
+        figures |= {f"arrival_{charge}fc_ns": 2 - width / 2 + late, f"tot_{charge}fc_ns": width}
+    figures |= {"hits_correct": hits, "raw_walk_ps": 496.9, "residual_walk_ps": residual}
+    return "".join(f"{name} = {value:.9g}\n" for name, value in figures.items() if name not in leave_out)
+
+
+def write_runs(root, min_charge=4.4):
+    """Made-up runs of make model-sweep and make plots: blocks/ (model, walk) and points/ (hit, jitter)."""
+    model = {name: 1.0 for name, _ in model_sweep.FITTED} | {"min_charge_fc": min_charge, "raw_walk_ps": 514.1,
+                                                          "residual_walk_ps": 2.16, "tot_11fc_ns": 1.587}
+    model |= {f"model_{kind}_{charge}fc_ps": 5.0 for kind in ("walk", "jitter") for charge in model_sweep.MODEL_CHARGES}
+    for corner in model_sweep.CORNERS:
+        for speed in model_sweep.MODES:
+            folder = root / "blocks" / "spec" / "model" / f"{corner}_speed_{speed}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in model.items()))
+            (folder / "model_curve.txt").write_text("charge_fc jitter_ps walk_ps\n4.5 9 800\n11 6 330\n40 3 0\n")
+            (folder / "model_correction.txt").write_text("charge_fc tot_ns corrected_ps\n6 1.1 0.4\n11 1.6 -0.3\n40 2.2 0.1\n")
+            folder = root / "blocks" / "spec" / "walk" / f"{corner}_speed_{speed}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(walk_log())
+            for charge in model_sweep.POINT_CHARGES:
+                for bench, text in (("hit", f"correct = 1\narrival_ns = {1 + 10 / charge}\n"), ("jitter", "jitter_ps = 5.5\n")):
+                    folder = root / "points" / "spec" / bench / f"{corner}_charge_{float(charge)}_speed_{speed}"
+                    folder.mkdir(parents=True)
+                    (folder / "post.log").write_text(text)
+
+
+def test_the_sweep_sets_the_models_corrected_walk_beside_the_walk_bench(tmp_path, capsys):
+    write_runs(tmp_path)
+    out = tmp_path / "sweep.rst"
+    assert model_sweep.main([str(tmp_path / "blocks"), str(tmp_path / "points"), str(tmp_path / "blocks"), str(out)]) == 0
+    rows = [line.split() for line in out.read_text().splitlines() if line.startswith("ss_hot   slow")]
+    assert rows[-1] == ["ss_hot", "slow", "514.1", "496.9", "2.16", "3.50", "1.587", "1.175"]
+    (tmp_path / "blocks" / "spec" / "walk" / "ff_hot_speed_0" / "post.log").unlink()
+    assert model_sweep.main([str(tmp_path / "blocks"), str(tmp_path / "points"), str(tmp_path / "blocks"), str(out)]) == 1
+    assert "ff_hot_speed_0" in capsys.readouterr().err
+
+
+def test_a_walk_figure_reads_as_missing_only_where_its_reason_was_printed():
+    model = {"min_charge_fc": 4.4, "raw_walk_ps": 514.1, "residual_walk_ps": 2.16, "tot_11fc_ns": 1.587}
+    walk = {"hits_correct": 11, "raw_walk_ps": 496.9, "residual_walk_ps": 3.5, "tot_11fc_ns": 1.576}
+    assert model_sweep.walk_row(model, walk, "tt fast") == ["514.1", "496.9", "2.16", "3.50", "1.587", "1.576"]
+    # A missed hit of the train, or a model that needs more than 6 fC, leaves its walk out
+    assert model_sweep.walk_row(model, walk | {"hits_correct": 10}, "tt fast")[:4] == ["514.1", "--", "2.16", "--"]
+    assert model_sweep.walk_row({"min_charge_fc": 7.1}, walk, "tt fast") == ["--", "496.9", "--", "3.50", "--", "1.576"]
+    # Without that reason, a missing figure fails
+    for broken_model, broken_walk in (({"min_charge_fc": 4.4}, walk), (model, {"hits_correct": 11}), ({}, walk), (model, {})):
+        with pytest.raises(MeasureError):
+            model_sweep.walk_row(broken_model, broken_walk, "tt fast")
+
+
+# ----------------------------------------------------------------------------
+# Datasheet curve against charge
+# ----------------------------------------------------------------------------
+
+def test_the_walk_benchs_corrected_arrivals_are_its_own_fit_applied(tmp_path):
+    write_runs(tmp_path)
+    charges, corrected, fitted = plots.walk_points(tmp_path, 0)
+    assert list(charges) == WALK_FC
+    assert list(charges[fitted]) == sorted(walk_correction.CALIBRATION_FC)
+    # The fit takes out the line of the calibration charges and leaves the 2 ps of the others
+    assert corrected[fitted] == pytest.approx(np.zeros(fitted.sum()), abs=1e-15)
+    assert corrected[~fitted] == pytest.approx(np.full((~fitted).sum(), 2e-12), abs=1e-15)
+    log = tmp_path / "blocks" / "spec" / "walk" / "tt_speed_0" / "post.log"
+    log.write_text(walk_log(hits=len(WALK_FC) - 1))
+    assert plots.walk_points(tmp_path, 0) is None
+    log.write_text(walk_log(leave_out=("tot_13fc_ns",)))
+    with pytest.raises(MeasureError):
+        plots.walk_points(tmp_path, 0)
+    log.unlink()
+    with pytest.raises(MeasureError):
+        plots.walk_points(tmp_path, 0)
+
+
+def test_the_charge_curve_is_drawn_and_fails_without_the_models_correction(tmp_path, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    write_runs(tmp_path)
+    plots.charge_plot(tmp_path, tmp_path)
+    assert (tmp_path / "charge.png").stat().st_size > 10000
+    correction = tmp_path / "blocks" / "spec" / "model" / "tt_speed_1" / "model_correction.txt"
+    correction.write_text("charge_fc tot_ns\n6 1.1\n11 1.6\n")
+    with pytest.raises(MeasureError):
+        plots.charge_plot(tmp_path, tmp_path)
+    correction.unlink()
+    with pytest.raises(MeasureError):
+        plots.charge_plot(tmp_path, tmp_path)
 
 
 def test_a_pulse_that_fires_below_vth_has_an_arrival_but_no_jitter():

@@ -137,17 +137,18 @@ def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
     assert found["early_rises"] == 1 and found["hits_correct"] == 4
 
 
-def noise_devices(folder, bias=3e-4, tia=4e-4, parts=True, total=None):
+def noise_devices(folder, bias=3e-4, tia=4e-4, parts=True, total=None, inject=0.0):
     rows = {
         "inoise_total": 7e-6,
         "onoise_total.m.xdut.xopen.xbias.xmt2.msky130_fd_pr__nfet_01v8": bias,
         "onoise_total.m.xdut.xopen.xtia.xm1.msky130_fd_pr__nfet_01v8": tia,
         "onoise_total_r.xdut.xopen.xtia.xr1.rbody": 0.0,
+        "onoise_total_r.xdut.xopen.xinject.xr_hold.rbody": inject,
     }
     if parts:
         rows["onoise_total.m.xdut.xopen.xbias.xmt2.msky130_fd_pr__nfet_01v8.id"] = bias
         rows["onoise_total_r.xdut.xopen.xtia.xr1.rbody_thermal"] = 0.0
-    rows["onoise_total"] = total if total is not None else (bias ** 2 + tia ** 2) ** 0.5
+    rows["onoise_total"] = total if total is not None else (bias ** 2 + tia ** 2 + inject ** 2) ** 0.5
     (folder / "noise_devices.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in rows.items()))
 
 
@@ -158,9 +159,13 @@ def test_noise_share_of_known_contributions(tmp_path, capsys):
     assert found["bias_share_pct"] == pytest.approx(36.0)
     assert found["tia_share_pct"] == pytest.approx(64.0)
     assert found["noise_uv"] == pytest.approx(500.0)
+    assert found["inject_share_pct"] == 0
     noise_devices(tmp_path, bias=4e-4, tia=3e-4)
     assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
     assert figures(capsys)["bias_share_pct"] == pytest.approx(64.0)
+    noise_devices(tmp_path, bias=3e-4, tia=3e-4, inject=1e-4)
+    assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["inject_share_pct"] == pytest.approx(100 / 19)
 
 
 def test_noise_share_fails_on_bad_input(tmp_path, capsys):
@@ -173,32 +178,86 @@ def test_noise_share_fails_on_bad_input(tmp_path, capsys):
     assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
-def walk_table(folder, charges, arrivals, starts=(1.0e-6, 1.2e-6, 1.4e-6, 1.6e-6)):
-    time = np.arange(0, 1.63e-6, 20e-12)
-    sensor = sum(triangle_train(time, [start], peak=15e-6 * charge / 11) for start, charge in zip(starts, charges))
-    highs = [(start + arrival - 25e-12, start + arrival + 2e-9) for start, arrival in zip(starts, arrivals) if arrival]
-    write_table(folder / "walk.txt", {"time": time, "hit_out": logic_wave(time, highs),
-                                      "fout": 0.2 + 0 * time, "sensor": sensor})
+WALK_FC  = (6, 7, 8, 10, 11, 13, 16, 20, 25, 30, 40)
+LARGE_FC = (50, 100, 200, 400, 700, 1000)
 
 
-def test_walk_post_gives_the_walk_from_the_smallest_to_the_largest_charge(tmp_path, capsys):
-    walk_table(tmp_path, [8, 11, 20, 40], [1.40e-9, 1.25e-9, 1.10e-9, 1.00e-9])
+def walk_arrival(charge):
+    return 0.9e-9 + 2.4e-9 / charge
+
+
+def walk_width(charge):
+    return 4e-9 - 9e-9 / charge
+
+
+def walk_table(folder, missed=(), split=(), noise=True, fine=5e-12):
+    """A walk train whose arrival and width follow 1/Q, FOUT at 11 fC crossing 0.22 V at 50 and -12.5 mV/ns."""
+    starts = [(100e-9 + 60e-9 * index, charge) for index, charge in enumerate(WALK_FC)]
+    starts += [(1000e-9 + 100e-9 * index, charge) for index, charge in enumerate(LARGE_FC)]
+    time = np.unique(np.round(np.concatenate([np.arange(0, 1.56e-6, 1e-9)]
+                                             + [start + np.arange(0, 12e-9, fine) for start, _ in starts]), 14))
+    sensor = sum(triangle_train(time, [start], peak=15e-6 * charge / 11) for start, charge in starts)
+    highs = []
+    for start, charge in starts:
+        if charge in missed:
+            continue
+        rise = start + walk_arrival(min(charge, 40))
+        fall = rise + walk_width(min(charge, 40))
+        if charge in split:
+            highs += [(rise - 25e-12, rise + 0.5e-9), (rise + 1.2e-9, fall + 25e-12)]
+        else:
+            highs.append((rise - 25e-12, fall + 25e-12))
+    start_11 = starts[WALK_FC.index(11)][0]
+    fout = 0.2 + np.interp(time, start_11 + np.array([0, 1, 5]) * 1e-9, [0, 0.05, 0], left=0, right=0)
+    write_table(folder / "walk.txt", {"time": time, "hit_out": logic_wave(time, highs), "fout": fout,
+                                      "vth_in": np.full_like(time, 0.22), "sensor": sensor})
+    if noise:
+        # 0.5 mV rms over 100 kHz to 10 GHz
+        frequency = np.logspace(5, 10, 251)
+        write_table(folder / "noise.txt", {"frequency": frequency,
+                                           "fout_density": np.full_like(frequency, 0.5e-3 / np.sqrt(1e10 - 1e5))})
+
+
+def test_walk_post_gives_hits_walk_and_correction(tmp_path, capsys):
+    walk_table(tmp_path)
     assert post.main(["walk", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
     found = figures(capsys)
-    assert found["hits_correct"] == 4
-    assert found["arrival_8fc_ns"] == pytest.approx(1.40, abs=0.01)
-    assert found["walk_ps"] == pytest.approx(400, abs=5)
-    walk_table(tmp_path, [40, 20, 11, 8], [1.00e-9, 1.10e-9, 1.25e-9, 1.40e-9])
-    assert post.main(["walk", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["walk_ps"] == pytest.approx(400, abs=5)
+    assert found["hits_correct"] == 11
+    assert found["correct_6fc"] == 1 and found["correct_8fc"] == 1
+    assert found["arrival_8fc_ns"] == pytest.approx(1.2, abs=0.002)
+    assert found["tot_40fc_ns"] == pytest.approx(3.775, abs=0.002)
+    assert found["walk_ps"] == pytest.approx(2400 / 8 - 2400 / 40, abs=2)
+    assert found["raw_walk_ps"] == pytest.approx(2400 / 7 - 2400 / 30, abs=2)
+    assert found["residual_walk_ps"] < 2
+    # 0.5 mV over 50 mV/ns and 12.5 mV/ns, and dw/dT = -2.4 / 9
+    assert found["arrival_jitter_ps"] == pytest.approx(10, rel=0.02)
+    assert found["tot_jitter_ps"] == pytest.approx(40, rel=0.02)
+    assert found["walk_slope"] == pytest.approx(-2.4 / 9, rel=0.02)
+    assert found["corrected_resolution_ps"] == pytest.approx(np.hypot(10, 40 * 2.4 / 9), rel=0.02)
+    assert found["resolution_ratio"] == pytest.approx(np.hypot(10, 40 * 2.4 / 9) / 10, rel=0.02)
+    assert found["large_single_hits"] == 6
 
 
-def test_walk_post_counts_a_missed_charge_and_gives_no_walk(tmp_path, capsys):
-    walk_table(tmp_path, [8, 11, 20, 40], [None, 1.25e-9, 1.10e-9, 1.00e-9])
+def test_walk_post_counts_misses_and_split_large_hits(tmp_path, capsys):
+    walk_table(tmp_path, missed=(10,), split=(400,))
     assert post.main(["walk", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
     found = figures(capsys)
-    assert found["hits_correct"] == 3
-    assert "walk_ps" not in found
+    assert found["hits_correct"] == 10
+    assert found["correct_10fc"] == 0 and found["correct_8fc"] == 1
+    assert "residual_walk_ps" not in found and "resolution_ratio" not in found
+    assert found["rises_400fc"] == 2
+    assert found["large_single_hits"] == 5
+
+
+def test_walk_post_fails_without_its_noise(tmp_path, capsys):
+    walk_table(tmp_path, noise=False)
+    assert post.main(["walk", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_walk_post_fails_on_an_edge_off_the_step_grid(tmp_path, capsys):
+    walk_table(tmp_path, fine=20e-12)
+    assert post.main(["walk", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    assert "outside the step grid" in capsys.readouterr().err
 
 
 def test_arm_post_fails_on_a_missing_lag(tmp_path, capsys):

@@ -39,10 +39,10 @@ def test_the_step_grid_breaks_every_18_ps_over_its_span():
     gaps = [b - a for a, b in zip(times[:-2], times[1:-1])]
     assert times[-1] == pytest.approx(25e-9)
     assert min(gaps) == pytest.approx(18e-12, rel=1e-3) and max(gaps) == pytest.approx(18e-12, rel=1e-3)
-    assert times[-2] == pytest.approx(2.0e-9, abs=18e-12)
+    assert times[-2] == pytest.approx(1.7e-9, abs=18e-12)
     assert "td=4.5e-08" in line
 
 
 def test_a_grid_longer_than_the_period_fails():
     with pytest.raises(MeasureError):
-        wake.step_grid(45e-9, 2e-9)
+        wake.step_grid(45e-9, 1.5e-9)

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import VDD, logic_wave, triangle_train, write_table
-from lla.waveform import MeasureError, average, crossings, edges, pulse_charges, pulse_starts, read_table, supply
+from lla.waveform import (MeasureError, average, crossings, edges, longest_step, pulse_charges, pulse_starts, read_table,
+                          supply)
 
 
 def test_crossings_of_a_ramp_tell_rise_from_fall():
@@ -32,6 +33,25 @@ def test_pulse_starts_and_charge_of_an_eleven_femtocoulomb_triangle():
     assert pulse_starts(time, current) == pytest.approx([20e-9, 120e-9], abs=10e-12)
     charges = pulse_charges(time, current, pulse_starts(time, current))
     assert charges == pytest.approx([10.99e-15, 10.99e-15], rel=5e-3)
+
+
+def test_a_small_pulse_after_a_large_one_starts_at_its_own_corner():
+    time = np.arange(0, 200e-9, 1e-12)
+    current = triangle_train(time, [10e-9], peak=1.4e-3) + triangle_train(time, [110e-9], peak=8e-6)
+    starts = pulse_starts(time, current)
+    assert starts == pytest.approx([10e-9, 110e-9], abs=0.5e-12)
+    current = triangle_train(time, [10e-9], peak=8e-6) + triangle_train(time, [110e-9], peak=1.4e-3)
+    starts = pulse_starts(time, current)
+    assert starts == pytest.approx([10e-9, 110e-9], abs=0.5e-12)
+
+
+def test_longest_step_over_a_window():
+    time = np.array([0, 10, 20, 25, 30, 60, 70.0]) * 1e-12
+    assert longest_step(time, 21e-12, 29e-12) == pytest.approx(5e-12)
+    assert longest_step(time, 21e-12, 31e-12) == pytest.approx(30e-12)
+    assert longest_step(time, 0, 20e-12) == pytest.approx(10e-12)
+    with pytest.raises(MeasureError):
+        longest_step(time, 80e-12, 90e-12)
 
 
 def test_table_joins_complex_columns(tmp_path):
