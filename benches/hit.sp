@@ -36,7 +36,9 @@ print baseline vth_set
 alterparam vth_level = $&vth_set
 reset
 
-tran 1n 1.13u
+* Steps of up to 5 ns over the quiet microsecond, where the channel rests at
+* its operating point
+tran 5n 1.13u
 let hit_out = v(hit)
 let fout = v(xdut.xopen.fout)
 let vth_in = v(vth)

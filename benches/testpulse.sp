@@ -6,11 +6,11 @@ testpulse: test pulses through CINJ at rest and with sensor pulses in flight
 .options sparse
 
 * VCAL puts the charge on CINJ's drawn value (3.4 um square, 25.35 fF at tt).
-* The in-flight edges come 1 ns into a sensor pulse, long after the return
-* from the edges at rest.
+* The in-flight edges come 1 ns into a sensor pulse, two return time
+* constants after the fall at rest.
 .param speed=1 vth_level=0.3 charge=11 cinj_drawn=25.35f
 .param vcal_level={charge*1e-15/cinj_drawn}
-.param t_sensor=100n t_rise=200n t_fall=300n t_flight=4u stop=6.2u
+.param t_sensor=100n t_rise=200n t_fall=300n t_flight=2.5u
 
 vdda   vdda        0 {vdd}
 vddb   vddb        0 {vdd}
@@ -59,7 +59,7 @@ alterparam vth_level = $&vth_set
 reset
 
 * A device's current saved before the reset would read its operating point throughout.
-save v(hit) v(vth) v(cal) v(vcal) v(xdut.xopen.fout) i(vsense) i(vref) @c.xdut.xopen.xinject.CINJ_DEVICE.c1[i]
+save v(hit) v(vth) v(cal) v(vcal) v(xdut.xopen.fout) i(vsense) i(vref) CINJ_SAVES
 
 tran 5n STOP_TIME
 let hit_out = v(hit)
@@ -69,7 +69,7 @@ let cal_in = v(cal)
 let vcal_in = v(vcal)
 let sensor = i(vsense)
 let ref_current = -i(vref)
-let cinj_current = CINJ_SIGN * @c.xdut.xopen.xinject.CINJ_DEVICE.c1[i]
+let cinj_current = CINJ_CURRENT
 set wr_singlescale
 set wr_vecnames
 wrdata testpulse.txt hit_out fout vth_in cal_in vcal_in sensor cinj_current ref_current

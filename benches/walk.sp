@@ -44,7 +44,7 @@ vsense  in        sensor_in 0
 
 * Step grid: ngspice has no maximum step for part of a run, so these sources,
 * tied to nothing else, put a breakpoint every 18 ps over 4.3 ns from each
-* pulse of the walk train, which holds HIT's fall at 40 fC, and over 3 ns
+* pulse of the walk train, which holds HIT's fall at 40 fC, and over 2 ns
 * from each large charge. ngspice restarts at a tenth of the gap after each
 * breakpoint and doubles, so no step there is longer than about 9.5 ps.
 vgrid_6fc    grid_6fc    0 PULSE(0 1  100n 18p 18p 18p 54p 80)
@@ -58,12 +58,12 @@ vgrid_20fc   grid_20fc   0 PULSE(0 1  520n 18p 18p 18p 54p 80)
 vgrid_25fc   grid_25fc   0 PULSE(0 1  580n 18p 18p 18p 54p 80)
 vgrid_30fc   grid_30fc   0 PULSE(0 1  640n 18p 18p 18p 54p 80)
 vgrid_40fc   grid_40fc   0 PULSE(0 1  700n 18p 18p 18p 54p 80)
-vgrid_50fc   grid_50fc   0 PULSE(0 1  760n 18p 18p 18p 54p 56)
-vgrid_100fc  grid_100fc  0 PULSE(0 1  860n 18p 18p 18p 54p 56)
-vgrid_200fc  grid_200fc  0 PULSE(0 1  960n 18p 18p 18p 54p 56)
-vgrid_400fc  grid_400fc  0 PULSE(0 1 1060n 18p 18p 18p 54p 56)
-vgrid_700fc  grid_700fc  0 PULSE(0 1 1160n 18p 18p 18p 54p 56)
-vgrid_1000fc grid_1000fc 0 PULSE(0 1 1260n 18p 18p 18p 54p 56)
+vgrid_50fc   grid_50fc   0 PULSE(0 1  760n 18p 18p 18p 54p 37)
+vgrid_100fc  grid_100fc  0 PULSE(0 1  860n 18p 18p 18p 54p 37)
+vgrid_200fc  grid_200fc  0 PULSE(0 1  960n 18p 18p 18p 54p 37)
+vgrid_400fc  grid_400fc  0 PULSE(0 1 1060n 18p 18p 18p 54p 37)
+vgrid_700fc  grid_700fc  0 PULSE(0 1 1160n 18p 18p 18p 54p 37)
+vgrid_1000fc grid_1000fc 0 PULSE(0 1 1260n 18p 18p 18p 54p 37)
 
 xdut vdda 0 in en speed vth cal vcal hit channel
 

@@ -3,8 +3,9 @@
 # ============================================================================
 """Command bench for signoff: python3 -m lla.testpulse benches/testpulse.sp [--calibration].
 
-The injection capacitor's current is read inside the kit's MIM subcircuit, whose instance name
-the extracted netlist gives, so the deck is written from here with that name filled in.
+The injection capacitor's current is read inside the kit's MIM subcircuit and on the extracted
+capacitors beside it, whose names the extracted netlist gives, so the deck is written from here
+with those names filled in.
 """
 
 import argparse
@@ -18,26 +19,34 @@ from . import rules
 from .spice import deck_body, signoff_run, simulate
 from .waveform import MeasureError, column, crossings, pulse_starts, read_table, value_at
 
-FULL_STOP        = 6.2e-6
+FULL_STOP        = 4.7e-6
 CALIBRATION_STOP = 230e-9        # the sensor pulse and the test pulse at rest, no more
 CHARGE_WINDOW    = (-1e-9, 20e-9)  # the charges are integrated over this round the first CAL rise
 CAUSE_GROUP      = 5e-9          # causes this close answer with one HIT
 
 
-def injection_device(netlist_text):
-    """Instance name of the MIM capacitor on IN inside the inject cell, and the sign that makes
-    its c1 current the current drawn out of IN."""
+def injection_paths(netlist_text):
+    """The capacitances that couple IN to the injection side inside the inject cell, as ngspice
+    current vectors with the sign that makes each the current drawn out of IN: the MIM
+    capacitor on IN (its c1 element) and, in an extracted cell, its fringe and any other
+    capacitor from IN to a net other than the supplies."""
     match = re.search(r"^\.subckt\s+inject\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise MeasureError("the netlist holds no inject cell")
-    found = []
+    mims, couplings = [], []
     for line in match[0].splitlines():
         words = line.split()
-        if len(words) >= 4 and words[3].lower() == "sky130_fd_pr__cap_mim_m3_1" and "IN" in words[1:3]:
-            found.append((words[0].lower(), 1 if words[1] == "IN" else -1))
-    if len(found) != 1:
-        raise MeasureError(f"the inject cell holds {len(found)} MIM capacitors on IN, not one")
-    return found[0]
+        if len(words) < 4 or "IN" not in words[1:3]:
+            continue
+        sign = 1 if words[1] == "IN" else -1
+        other = words[2] if sign == 1 else words[1]
+        if words[3].lower() == "sky130_fd_pr__cap_mim_m3_1":
+            mims.append((f"@c.xdut.xopen.xinject.{words[0].lower()}.c1[i]", sign))
+        elif words[0][0] in "cC" and other not in ("VSS", "VDD"):
+            couplings.append((f"@c.xdut.xopen.xinject.{words[0].lower()}[i]", sign))
+    if len(mims) != 1:
+        raise MeasureError(f"the inject cell holds {len(mims)} MIM capacitors on IN, not one")
+    return mims + couplings
 
 
 def causes(time, sensor, cal, level):
@@ -138,14 +147,15 @@ def main(argv=None):
     try:
         bench = signoff_run()
         with open(bench.netlist) as handle:
-            device, sign = injection_device(handle.read())
+            paths = injection_paths(handle.read())
         body = deck_body(arguments.deck)
         drawn = re.search(r"cinj_drawn=(\S+?)f\b", body)
         if not drawn:
             raise MeasureError("the deck sets no cinj_drawn in fF")
         stop = CALIBRATION_STOP if arguments.calibration else FULL_STOP
-        body = (body.replace("CINJ_DEVICE", device).replace("CINJ_SIGN", str(sign))
-                .replace("STOP_TIME", f"{stop:.6g}"))
+        current = " + ".join(f"{sign} * {path}" for path, sign in paths)
+        body = (body.replace("CINJ_SAVES", " ".join(path for path, _ in paths))
+                .replace("CINJ_CURRENT", current).replace("STOP_TIME", f"{stop:.6g}"))
         overrides = f".param speed={bench.speed}"
         if os.environ.get("SIGNOFF_CHARGE"):
             overrides += f"\n.param charge={float(os.environ['SIGNOFF_CHARGE']):g}"

@@ -20,22 +20,26 @@ X0 IN OUT sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 X3 VSS INJ sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 X7 {first} {second} sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 X8 INJ PULL VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15
+Cw3 IN VSS 2.0e-16
+Cw4 inj IN 1.42e-15
+Cw9 VCAL VSS 3.8e-16
 .ends
 """
 
 
-def test_injection_device_is_the_mim_on_in_with_its_sign():
-    assert testpulse.injection_device(NETLIST.format(first="IN", second="INJ")) == ("x7", 1)
-    assert testpulse.injection_device(NETLIST.format(first="INJ", second="IN")) == ("x7", -1)
+def test_injection_paths_are_the_mim_and_its_fringe_with_their_signs():
+    assert testpulse.injection_paths(NETLIST.format(first="IN", second="INJ")) == [
+        ("@c.xdut.xopen.xinject.x7.c1[i]", 1), ("@c.xdut.xopen.xinject.cw4[i]", -1)]
+    assert testpulse.injection_paths(NETLIST.format(first="INJ", second="IN"))[0] == ("@c.xdut.xopen.xinject.x7.c1[i]", -1)
 
 
-def test_injection_device_fails_without_one_mim_on_in():
+def test_injection_paths_fail_without_one_mim_on_in():
     with pytest.raises(MeasureError):
-        testpulse.injection_device(NETLIST.format(first="INJ", second="VSS"))
+        testpulse.injection_paths(NETLIST.format(first="INJ", second="VSS"))
     with pytest.raises(MeasureError):
-        testpulse.injection_device(NETLIST.replace("X3 VSS INJ", "X3 IN INJ").format(first="IN", second="INJ"))
+        testpulse.injection_paths(NETLIST.replace("X3 VSS INJ", "X3 IN INJ").format(first="IN", second="INJ"))
     with pytest.raises(MeasureError):
-        testpulse.injection_device(NETLIST.replace("inject", "other").format(first="IN", second="INJ"))
+        testpulse.injection_paths(NETLIST.replace("inject", "other").format(first="IN", second="INJ"))
 
 
 SENSOR = (100e-9, 4000e-9, 4100e-9)
