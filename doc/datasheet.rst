@@ -22,7 +22,12 @@ particle. It is built in SKY130 with 1.8 V devices only.
   gain stages without a latch, and an ARM NAND with an output inverter.
   Its tails double in fast mode, with half of each resistor load shorted so
   that every stage keeps its levels.
+- A swing clamp across the TIA, an nfet_01v8 from VDD to IN driven by TIA's
+  output, which holds IN up on charges of hundreds of fC so that HIT does not
+  split.
 - Self-biased constant-gm reference with its start-up, feeding every stage.
+- Test-pulse injector: CAL steps a 25.35 fF MIM capacitor (CINJ) from VCAL
+  to VSS, which draws CINJ times VCAL out of IN as the sensor does.
 - SPEED selects the TIA current, 1 mA (fast) or 200 uA (slow), and scales
   the follower's sink and the discriminator with it.
 - EN power-pulses the channel: in sleep every bias line is parked at the rail
@@ -31,7 +36,7 @@ particle. It is built in SKY130 with 1.8 V devices only.
   bias line moves when EN falls.
 
 The figure below gives the blocks and the nets between them. Every block is
-drawn (section 9).
+drawn (section 11).
 
 ::
 
@@ -44,9 +49,13 @@ drawn (section 9).
                 |   bias    |-------+-------------+------+------+------+
                 +-----------+       |             |             |      |
     pad            +----------------v--+   +------v---+   +-----v------v--+
-  IN o----+--------| tia  Rf 5k || Cf  |-->| follower |-->|     disc      |--> HIT
-          |        +-------------------+   +----------+   +---------------+
-        120 fF         TOUT ~ 0.8 V         FOUT ~ 0.2 V   INP = FOUT, INN = VTH
+  IN o----+---+----| tia  Rf 5k || Cf  |-->| follower |-->|     disc      |--> HIT
+          |   |    +-------------------+   +----------+   +---------------+
+        120 fF|        TOUT ~ 0.8 V         FOUT ~ 0.2 V   INP = FOUT, INN = VTH
+          +---+---------+
+          |   inject    |<--- CAL
+          | CINJ 25 fF  |<--- VCAL
+          +-------------+
 
 2. Ports
 ========
@@ -86,6 +95,14 @@ in this order.
      - input
      - 0.1 to 0.5 V from a DAC
      - threshold, 20 mV above the FOUT baseline of the mode
+   * - CAL
+     - input
+     - 1.8 V CMOS
+     - a rising edge gives a test pulse of CINJ times VCAL; hold low when unused
+   * - VCAL
+     - input
+     - 0 to 1.8 V from a DAC
+     - test-pulse amplitude, 0.434 V for 11 fC and 1.58 V for 40 fC
    * - HIT
      - output
      - 1.8 V CMOS
@@ -120,9 +137,10 @@ held at the four sign-off corners in the last column, in both modes.
      - set by each bench from its operating point, through a 10 kOhm and
        1 pF DAC output
    * - Loads
-     - HIT drives a flip-flop clock pin and 20 fF; EN and SPEED come through
-       kit buffers
-     - in every bench
+     - HIT drives a flip-flop clock pin and 20 fF; EN, SPEED and CAL come
+       through kit buffers, and VCAL through a 10 kOhm and 1 pF DAC output
+     - in every bench, with CAL low and VCAL at 0 V where no test pulse is
+       given
 
 4. Electrical characteristics
 =============================
@@ -163,6 +181,13 @@ channel.
    any bias line, so HIT gives no edge at rest. A pulse in flight may lose its
    hit or have it cut short, but gives no second edge, and HIT is low within
    5 ns (powerdown rows).
+6. A test pulse is given with EN high: write VCAL (charge over 25.35 fF),
+   wait 6 us (five return time constants at the slowest corner) for the
+   injection node to settle on it, then raise CAL. The
+   rising edge gives one hit. CAL may fall at any time after 20 ns; the node
+   returns to VCAL over about 1 us and gives no HIT edge, at rest or with a
+   sensor pulse in flight (testpulse rows). The next test pulse should come
+   6 us after the fall.
 
 The wake-up curve below is the woken train of the wake bench at tt: EN rises
 at 20 ns and a sensor pulse comes every 25 ns.
@@ -212,7 +237,7 @@ FOUT and HIT for an 11 fC hit in both modes, with steps of 9.5 ps at most over t
 .. image:: plots/hit.png
 
 Jitter and time walk against charge: the lines are the channel model of
-section 8, fitted at tt; the points are the jitter bench (.noise at FOUT over
+section 10, fitted at tt; the points are the jitter bench (.noise at FOUT over
 the transient slope at VTH) and the hit bench (HIT arrival, less that at
 40 fC) on the whole channel. ``make model-sweep`` gives the same at every
 corner in doc/model_sweep.rst.
@@ -229,8 +254,147 @@ The noise density at FOUT that the jitter rows integrate from 100 kHz to
 
 .. image:: plots/noise.png
 
-8. Channel model
-================
+8. Walk correction
+==================
+
+HIT's arrival walks with the charge, and HIT's width, the time over threshold
+(TOT), grows with it. Both follow from the one pulse shape, so the arrival is
+corrected off the chip from the width:
+
+::
+
+    t_c = t_hit - w(T),    w(T) = c0 + c1 x + c2 x^2 + c3 x^3,    x = (T - T_mid) / T_half
+
+T_mid and T_half are the middle and half-span of the calibration widths. w is
+fitted by least squares at each corner and mode on sensor pulses of 6, 8,
+11, 16, 25 and 40 fC, and judged on 7, 10, 13, 20 and 30 fC, which the fit
+does not use (``lla/walk_correction.py``). The walk bench gives all eleven
+charges in one pulse train a run, 60 ns apart, with steps of 9.5 ps at most
+from each pulse start to past HIT's fall at 40 fC. The noise on the width
+reaches the corrected time through the slope of w, so the corrected time
+resolution at 11 fC is
+
+::
+
+    sigma_c = sqrt(sigma_t^2 + (dw/dT sigma_T)^2)
+
+with sigma_t the arrival jitter and sigma_T the TOT jitter, the FOUT noise
+over FOUT's slope where it rises and where it falls through VTH. The table
+gives the whole run of ``signoff run signoff/channel.toml`` named in
+section 4, every block extracted. The raw walk is the spread of the held-out
+arrivals, and the residual is their spread after the correction (row
+walk_residual, 10 ps at most). The model's residual comes from its own
+widths and arrivals fitted the same way (section 10).
+
+=========  ====  ========  ==========  =========  ===========  ===========  =======  ============  ======
+Corner     Mode  Raw walk  Residual    Model      Arrival      TOT          dw/dT    Corrected     Ratio
+                                       residual   jitter       jitter                resolution
+=========  ====  ========  ==========  =========  ===========  ===========  =======  ============  ======
+tt         slow  491 ps    4.43 ps     2.13 ps    5.88 ps      7.07 ps      -0.560   7.09 ps       1.21
+tt         fast  327 ps    0.25 ps     0.71 ps    4.78 ps      8.36 ps      -0.462   6.15 ps       1.28
+ss_cold    slow  566 ps    5.48 ps     3.06 ps    5.70 ps      6.85 ps      -0.559   6.86 ps       1.20
+ss_cold    fast  373 ps    0.47 ps     0.30 ps    4.20 ps      7.25 ps      -0.477   5.44 ps       1.30
+ss_hot     slow  561 ps    4.77 ps     2.75 ps    6.39 ps      7.99 ps      -0.563   7.82 ps       1.22
+ss_hot     fast  351 ps    0.15 ps     0.35 ps    4.87 ps      8.65 ps      -0.445   6.21 ps       1.28
+ff_hot     slow  434 ps    0.90 ps     1.41 ps    6.58 ps      8.41 ps      -0.532   7.95 ps       1.21
+ff_hot     fast  278 ps    0.15 ps     0.34 ps    6.01 ps      10.89 ps     -0.424   7.58 ps       1.26
+=========  ====  ========  ==========  =========  ===========  ===========  =======  ============  ======
+
+The corrected resolution stays within 1.5 times the arrival jitter at every
+corner and mode (row walk_resolution). The fit stays on sensor-shaped
+pulses, since a test pulse arrives within one switch edge and walks
+differently (section 9). The third panel of the charge curve in section 7
+gives the corrected arrival against charge at tt.
+
+The same train goes on with 50, 100, 200, 400, 700 and 1000 fC, 100 ns
+apart. Each gives exactly one HIT edge at every corner and mode (row
+large_charges). The TIA's swing clamp holds IN up on these charges, which in
+slow mode would otherwise pull TOUT back to rest between a first lobe and
+the main pulse and split HIT (``doc/notes/large_charge.rst``). Above about
+400 fC HIT may come on the main pulse rather than the first lobe, up to
+2.2 ns late at 1000 fC (tt, slow), which is a walk far outside the timing
+range and not a second edge.
+
+9. Test pulse
+=============
+
+The inject block puts a known charge on IN for calibrating each channel on
+the chip (gain, threshold and noise by s-curves, and a time offset). A MIM
+capacitor CINJ of 25.35 fF drawn (3.4 um square, top plate on IN) couples the
+injection node to IN. The node rests at VCAL. CAL's rising edge turns on a
+pull-down that steps the node to VSS within about 0.15 ns, which draws CINJ
+times VCAL out of IN, the same sign as the sensor's charge. When CAL falls,
+the node returns to VCAL through 1.15 MOhm of res_high_po onto a 0.66 pF MIM,
+with a time constant of 0.77 us (ff_hot) to 1.23 us (ss_hot), so the return
+edge pushes at most about 55 nA into IN and gives no hit
+(``doc/notes/inject.rst``). CINJ and its wiring add about 27 fF to the 120 fF
+pad, and every row of section 4 is judged with it on IN. Its devices hold
+0.0011 % of the FOUT noise power or less (row inject_noise_share).
+
+The testpulse bench sets VCAL for 11 fC on CINJ's drawn value (0.434 V) and
+gives, in one run, a sensor pulse of the same charge, a test pulse at rest, a
+CAL fall at rest, and CAL edges 1 ns into a sensor pulse in both directions.
+The injected charge is the integral of the current through CINJ and through
+the capacitance that extraction adds between IN and the injection node (its
+fringe, 1.42 fF). It is held to a kit MIM of CINJ's drawn size stepped by the
+same VCAL at the same corner, since the MIM spreads by about 18 % over the
+cap corners (row tp_charge, 10 % at most). The fringe puts the charge 4.9 to
+6.7 % above the reference. The table gives the same whole run as section 8.
+
+=========  ====  ===========  ==========  =======  ===============  ============  ===========  ============
+Corner     Mode  Injected     Reference   Error    Arrival, test    Arrival,      TOT, test    TOT, sensor
+                                                   pulse            sensor        pulse
+=========  ====  ===========  ==========  =======  ===============  ============  ===========  ============
+tt         slow  11.56 fC     10.93 fC    5.75 %   872 ps           1221 ps       1.524 ns     1.593 ns
+tt         fast  11.56 fC     10.93 fC    5.75 %   534 ps           802 ps        1.388 ns     1.692 ns
+ss_cold    slow  13.48 fC     12.85 fC    4.91 %   1096 ps          1418 ps       1.910 ns     1.852 ns
+ss_cold    fast  13.48 fC     12.85 fC    4.91 %   668 ps           906 ps        1.694 ns     1.900 ns
+ss_hot     slow  13.48 fC     12.85 fC    4.88 %   1054 ps          1390 ps       1.928 ns     1.883 ns
+ss_hot     fast  13.48 fC     12.85 fC    4.88 %   657 ps           892 ps        1.804 ns     1.999 ns
+ff_hot     slow  9.84 fC      9.22 fC     6.74 %   727 ps           1072 ps       1.266 ns     1.448 ns
+ff_hot     fast  9.84 fC      9.22 fC     6.74 %   457 ps           719 ps        1.287 ns     1.671 ns
+=========  ====  ===========  ==========  =======  ===============  ============  ===========  ============
+
+Every test pulse and every sensor pulse gives one correct hit, and no CAL
+edge gives a HIT edge of its own, at rest or in flight (rows tp_hit,
+tp_false_edges and tp_missed). The test pulse's arrival is taken from CAL's
+edge at the channel's pin and the sensor's from the start of its current.
+
+A test pulse arrives within one switch edge, so its arrival and width differ
+from the sensor's at the same charge, and the walk correction is fitted on
+sensor pulses alone. For the record, the table below gives the test pulse's
+arrival less the sensor's w(T) at the test pulse's width, with w fitted on
+the walk bench of the same corner and mode: at 11 fC from the whole run, and
+at 20 fC from ``make testpulse-20`` on the same tree. A correction fitted on
+test pulses would be off by this much on sensor hits.
+
+=========  ====  ========  ========
+Corner     Mode  11 fC     20 fC
+=========  ====  ========  ========
+tt         slow  -387 ps   -321 ps
+tt         fast  -417 ps   -361 ps
+ss_cold    slow  -288 ps   -193 ps
+ss_cold    fast  -341 ps   -276 ps
+ss_hot     slow  -310 ps   -237 ps
+ss_hot     fast  -326 ps   -261 ps
+ff_hot     slow  -444 ps   -405 ps
+ff_hot     fast  -436 ps   -381 ps
+=========  ====  ========  ========
+
+Mismatch moves each channel's arrival, and the test pulse calibrates a time
+offset per channel. ``make calibration`` runs an 11 fC sensor pulse and an
+11 fC test pulse in the same 30 seeded samples at ss_hot in slow mode, the
+widest of eight samples at ss_hot and ff_hot in both modes. The sensor's
+arrival spreads by 117.0 ps (sigma), and by 44.9 ps once each sample's own
+test-pulse arrival is taken off, against an aim of 5 ps (stretch rows
+arrival_mismatch and arrival_calibrated, missed). The test pulse takes off
+the discriminator's delay, but its steep FOUT hardly moves with the
+discriminator's offset, which moves the sensor's arrival by the offset over
+FOUT's slope. A threshold trimmed per channel from the s-curves would take
+that part off; it is outside the channel (``doc/notes/arrival_calibration.rst``).
+
+10. Channel model
+=================
 
 The model (lla/model.py) writes the channel as its equations:
 
@@ -243,6 +407,11 @@ The model (lla/model.py) writes the channel as its equations:
 - jitter: sigma over the slope of FOUT where it crosses VTH;
 - HIT arrival: the crossing of VTH - V_os plus the discriminator delay
   t_0 + k / V_od^n at the overdrive V_od of the pulse;
+- HIT fall: FOUT's fall back through VTH - V_os plus the discriminator's
+  fall delay t_0f + k_f / V_od^n_f, fitted as the rise delay is, and HIT's
+  width T, the fall less the arrival;
+- walk correction: w(T) fitted on the model's own widths and arrivals at the
+  calibration charges of section 8, judged at the held-out ones;
 - smallest charge: the charge whose FOUT peak just reaches VTH - V_os.
 
 The model bench takes every parameter from block simulations at the corner
@@ -257,23 +426,25 @@ model_peak. The fitted R_T is held within a quarter of Rf by the row
 tia_transimpedance, from the bench ``front``, which runs the model bench's
 first step alone.
 
-The table in doc/model_sweep.rst, generated by ``make model-sweep``, gives the
-fitted parameters at every corner and mode with the model's jitter and walk
-from 2 to 40 fC beside the transistor points at 8, 11 and 40 fC. It was
-generated on the drawn core before the discriminator followed SPEED and was
-not generated again for this design. In the whole run of section 4 the FOUT
+The tables in doc/model_sweep.rst, generated by ``make model-sweep`` on this
+design, give the fitted parameters at every corner and mode with the model's
+jitter and walk from 2 to 40 fC beside the transistor points at 8, 11 and
+40 fC, and the model's residual walk and width at 11 fC beside the walk
+bench's. In the whole run of section 4 the model's residual walk is 0.30 to
+3.06 ps against the transistors' 0.15 to 5.48 ps, and its width at 11 fC is
+within 55 ps of theirs (section 8). In the same run the FOUT
 peak at 11 fC of the model is within 0.01 to 1.1% of the transistors in fast
 mode and 2.0 to 4.5% in slow mode, where the transistors' FOUT peak grows
 during the pulse by more than any linear model of the AC response gives
 (doc/notes/model_fit.rst).
 
-9. Layout
-=========
+11. Layout
+==========
 
 Every block is drawn by one Magic script (layout/), which places the kit's
 device generators and wires them with plain paint and vias. Each is DRC-clean
 and matches its schematic in its own sign-off configuration, whose one or two
-rows a broken block fails, and every bench of the channel simulates all five
+rows a broken block fails, and every bench of the channel simulates all six
 extracted. The table gives their size as signoff extracted it.
 
 .. list-table::
@@ -284,7 +455,7 @@ extracted. The table gives their size as signoff extracted it.
      - Wiring capacitance
    * - tia
      - 653 um2
-     - 128 fF
+     - 132 fF
    * - follower
      - 490 um2
      - 64 fF
@@ -297,6 +468,9 @@ extracted. The table gives their size as signoff extracted it.
    * - disc
      - 1991 um2
      - 355 fF
+   * - inject
+     - 1554 um2
+     - 96 fF
 
 .. image:: plots/tia_layout.png
 
@@ -308,7 +482,9 @@ extracted. The table gives their size as signoff extracted it.
 
 .. image:: plots/disc_layout.png
 
-10. Special cases
+.. image:: plots/inject_layout.png
+
+12. Special cases
 =================
 
 Crossings. Each block's shortest bench was run at the crossings of the ranges
@@ -319,19 +495,22 @@ there, and the TIA loop kept 45.3 degrees at ss transistors with low passives
 in slow mode at -20 C. These runs were not made again for this design.
 
 Offset on 300 samples. The offset row's worst corner and mode, ff_hot in fast mode, was
-run on 300 seeded samples (``make offset-300``) gives a sigma of
-3.67 mV (300 samples) against the 5 mV limit, with a mean of +9.94 mV.
+run on 300 seeded samples (``make offset-300``) gave a sigma of
+3.67 mV (300 samples) against the 5 mV limit, with a mean of +9.94 mV, before
+the swing clamp and the inject block were added. That run was not made again.
+The new devices change the seeded draws of the 30-sample row, whose sigma
+there went from 3.42 to 4.51 mV.
 
 Planted faults. Each configuration carries faults that signoff plants in a
 copy and must see fail. The start-up device of the bias block left out of its
 schematic and layout fails start_up in the channel and tail_unit_current in
 the bias block's own run, and a via left out of the follower's layout fails
-LVS. Rf drawn at half its length in the TIA's schematic and layout moves the
+LVS, as does a via left out of the inject block's hold resistor. Rf drawn at half its length in the TIA's schematic and layout moves the
 model's fitted R_T to 2.2 to 3.0 kOhm at every corner and mode, out of the
 tia_transimpedance row. The whole run of section 4 caught both circuit
 faults.
 
-11. What stays open
+13. What stays open
 ===================
 
 The list below is signoff/pending, which CI prints.

@@ -312,3 +312,38 @@ the review otherwise.
      - mode bench with a 10 ps grid round both SPEED edges and a 40 fC pulse
        in flight at each, rows mode_change, mode_hits, mode_flight and
        mode_fast_armed (no FAST edge while ARM is high)
+   * - 24
+     - A test pulse that steps the injection node up pushes charge into IN,
+       the opposite sign to the sensor, so TOUT falls and no hit comes; the
+       right sign would come only on the return edge.
+     - high
+     - The injection node rests at VCAL and CAL steps it to VSS through a
+       pull-down, which draws CINJ times VCAL out of IN as the sensor does.
+       On CAL's fall the node returns through a 1.15 MOhm res_high_po into a
+       0.66 pF MIM, over about 1 us (doc/notes/inject.rst).
+     - rows tp_hit, tp_charge, tp_false_edges and tp_missed of the testpulse
+       bench (CAL edges at rest and 1 ns into a sensor pulse, every corner,
+       both modes); the inject block's injected_charge row
+   * - 25
+     - A test pulse arrives within one switch edge, so its width and walk
+       differ from the sensor's triangle at the same charge, and a 10 fF
+       CINJ reaches only about 17 fC. A walk correction fitted on test
+       pulses would miss sensor hits by tens of ps (estimate).
+     - medium
+     - The walk is fitted on sensor-shaped pulses alone. The test pulse's
+       arrival and width are printed beside the sensor's at the same charge.
+       CINJ is 25.35 fF drawn, so 40 fC needs 1.58 V of VCAL.
+     - rows walk_residual and walk_resolution of the walk bench; the
+       testpulse bench's tp_tot_ns and sensor_tot_ns at 11 fC, and
+       ``make testpulse-20`` at 20 fC, recorded in the datasheet
+   * - 27
+     - In slow mode a 400 fC pulse at tt, and 700 fC at ff_hot, gave two
+       HIT pulses. IN fell to -0.27 V while the TIA slewed, its fall through
+       Cf pulled TOUT back to rest for about 0.5 ns between a first lobe and
+       the main pulse, and the first HIT's width was wrong.
+     - medium
+     - A swing clamp in the TIA, an nfet_01v8 from VDD to IN with its gate on
+       OUT, which is off at rest and for normal charges and sources IN once
+       OUT less IN passes its threshold (doc/notes/large_charge.rst).
+     - row large_charges (one HIT edge for each of 50, 100, 200, 400, 700
+       and 1000 fC in one train, every corner, both modes)

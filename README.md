@@ -9,8 +9,11 @@ constant-gm reference biases every stage, SPEED trades power for timing in the
 TIA, the follower and the discriminator alike, and EN power-pulses the channel
 between beam spills. In sleep every bias line is parked at the rail that turns
 its devices off, so the channel draws leakage alone, and it gives a correct
-hit within about 175 ns of EN. Every block is drawn in Magic, and every
-row below is judged with all five blocks extracted.
+hit within about 175 ns of EN. A rising edge on CAL injects a test pulse of
+CINJ times VCAL through a 25.35 fF MIM capacitor on IN, for calibrating each
+channel on the chip, and HIT's width (the time over threshold) corrects the
+arrival's walk off the chip. Every block is drawn in Magic, and every row
+below is judged with all six blocks extracted.
 
 ```
                   EN   SPEED                                   VTH
@@ -22,75 +25,101 @@ row below is judged with all five blocks extracted.
                 |   bias    |-------+-------------+------+------+------+
                 +-----------+       |             |             |      |
     pad            +----------------v--+   +------v---+   +-----v------v--+
-  IN o----+--------| tia  Rf 5k || Cf  |-->| follower |-->|     disc      |--> HIT
-          |        +-------------------+   +----------+   +---------------+
-        120 fF         TOUT ~ 0.8 V         FOUT ~ 0.2 V   INP = FOUT, INN = VTH
+  IN o----+---+----| tia  Rf 5k || Cf  |-->| follower |-->|     disc      |--> HIT
+          |   |    +-------------------+   +----------+   +---------------+
+        120 fF|        TOUT ~ 0.8 V         FOUT ~ 0.2 V   INP = FOUT, INN = VTH
+          +---+---------+
+          |   inject    |<--- CAL
+          | CINJ 25 fF  |<--- VCAL
+          +-------------+
 ```
 
 ## 1. Results
 
 The table below gives each row of `signoff/channel.toml` as the whole
 `signoff run signoff/channel.toml` of 2026-12-21 printed it, at tt, ss_cold,
-ss_hot and ff_hot in both modes. In that run all five blocks (wake, bias, tia,
-follower, disc) are extracted from their layouts (capacitance only), and the
-upper level adds its own wire estimates between blocks. The two model rows
-compare the channel model, fitted to block simulations of the same run, with
-that channel. The datasheet, `doc/datasheet.rst`, gives every row with its
-typical figure as well.
+ss_hot and ff_hot in both modes. In that run all six blocks (wake, bias, tia,
+follower, disc, inject) are extracted from their layouts (capacitance only),
+and the upper level adds its own wire estimates between blocks. The two model
+rows compare the channel model, fitted to block simulations of the same run,
+with that channel. The datasheet, `doc/datasheet.rst`, gives every row with
+its typical figure as well.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Correct hit on 11 fC, tt | 1 | 1 | tt, slow | met |
+| Correct hit on 11 fC, typical corner | 1 | 1 | tt, slow | met |
 | Correct hit on 11 fC, every corner | 1 | 1 | tt, slow | met |
-| Fast-mode jitter at 11 fC | 30 ps | 5.85 ps | ff_hot, fast | met |
-| Slow-mode jitter at 11 fC | 60 ps | 6.24 ps | ff_hot, slow | met |
+| Fast-mode jitter at 11 fC | 30 ps | 6 ps | ff_hot, fast | met |
+| Slow-mode jitter at 11 fC | 60 ps | 6.57 ps | ff_hot, slow | met |
 | Fast-mode supply power | 5 mW | 3.82 mW | tt, fast | met |
 | Slow-mode supply power | 1.5 mW | 1.47 mW | tt, slow | met |
-| Standby current, EN low | 2 uA | 0.461 uA | ff_hot, fast | met |
-| Wake-up, EN to a correct hit | 1000 ns | 175 ns | ss_cold, slow | met |
-| Discriminator offset sigma, 30 samples | 5 mV | 3.42 mV | ff_hot, fast | met |
-| TIA loop phase margin | 45 deg | 49.3 deg | ss_cold, slow, -20 | met |
-| Start-up current ratio | 0.95 to 1.05 | 0.9999 | ss_cold, slow | met |
-| Model against transistors, follower peak at 11 fC | 10 % | 4.54 % | ss_hot, slow | met (model) |
-| Wake-up, stretch | 200 ns | 175 ns | ss_cold, slow | met |
-| Follower peak linearity to 30 fC, stretch | 5 % | 3.57 % | ss_hot, slow | met |
-| No false hit on a SPEED change (own) | 0 | 0 | tt, slow | met |
-| Hit after a SPEED change (own) | 0 | 0 | tt, slow | met |
-| Bias block share of FOUT noise power (own, stretch) | 10 % | 31.7 % | ff_hot, fast | missed |
-| TIA transimpedance fitted by the model (own) | 3.75 to 6.25 kOhm | 4.15 kOhm | ff_hot, slow | met (model) |
-| Correct hit on 8 fC (own) | 1 | 1 | tt, slow | met |
-| Correct hit on 6 fC (own, stretch) | 1 | 1 | tt, slow | met |
-| Correct hits on 8, 11, 20 and 40 fC in one run (own) | 4 | 4 | tt, slow | met |
-| Discriminator delay at 11 fC, fast (own) | 400 ps | 383 ps | ss_cold, fast | met |
-| Discriminator delay at 11 fC, slow (own) | 600 ps | 557 ps | ss_cold, slow | met |
-| HIT width less FOUT time over VTH at 11 fC (own, stretch) | -1 to 1 ns | 0.875 ns | ss_hot, fast | met |
-| Follower sink VDS less VDSAT (own) | 50 mV | 67.4 mV | ss_hot, slow | met |
-| Shortest ARM pulse on a late SPEED edge (own) | 1 ns | 3.37 ns | ff_hot, slow | met |
-| HIT pulses under 1 ns on a late SPEED edge (own) | 0 | 0 | tt, slow | met |
-| HIT rises that answer no pulse, EN edges at rest and in flight (own) | 0 | 0 | tt, slow | met |
-| HIT rises for a pulse in flight at an EN fall (own) | 1 | 1 | tt, slow | met |
-| HIT high after EN falls with a pulse in flight (own) | 5 ns | 1.44 ns | ss_cold, fast | met |
-| Correct hits in the powerdown bench, away from EN edges (own) | 2 | 2 | tt, slow | met |
-| HIT rises for a pulse in flight at a SPEED edge (own) | 1 | 1 | tt, slow | met |
-| Discriminator FAST edges while ARM is high (own) | 0 | 0 | tt, slow | met |
-| HIT rises during a 100 us supply ramp with EN high (own) | 0 | 2 | ss_cold, fast | missed |
+| Standby supply current, EN low | 2 uA | 0.462 uA | ff_hot, fast | met |
+| Enable to first correct hit on 11 fC | 1000 ns | 175 ns | ss_cold, slow | met |
+| Discriminator offset sigma, untrimmed | 5 mV | 4.51 mV | ff_hot, fast | met |
+| TIA loop phase margin | 45 deg | 49.5 deg | ss_cold, slow, -20 | met |
+| Supply current after a slow supply ramp over that after an enable | 0.95 to 1.05 | 1 | ff_hot, fast | met |
+| Model against transistors, follower peak at 11 fC | 10 % | 4.09 % | ss_hot, slow | met |
+| Enable to first correct hit on 11 fC (stretch) | 200 ns | 175 ns | ss_cold, slow | met |
+| Follower peak linearity up to 30 fC (stretch) | 5 % | 3.28 % | ss_hot, slow | met |
+| No false HIT when SPEED toggles with EN high and VTH follows by its deadline (own) | 0 | 0 | tt, slow | met |
+| A correct hit after each SPEED change with EN high (own) | 0 | 0 | tt, slow | met |
+| Share of the bias block in the FOUT noise power (own, stretch) | 10 % | 32.1 % | ff_hot, fast | missed |
+| TIA transimpedance fitted by the channel model, within a quarter of Rf (own) | 3.75 to 6.25 kOhm | 4.15 kOhm | ff_hot, slow | met |
+| Correct hit on 8 fC, same pulse shape (own) | 1 | 1 | tt, slow | met |
+| Correct hit on 6 fC, same pulse shape (own, stretch) | 1 | 1 | tt, slow | met |
+| One correct hit on each of the eleven charges of the walk train, 6 to 40 fC (own) | 11 | 11 | tt, slow | met |
+| Arrival after the walk correction, peak to peak over the charges left out of the fit (own) | 10 ps | 5.48 ps | ss_cold, slow | met |
+| Corrected time resolution at 11 fC over the arrival jitter (own) | 1.5 | 1.3 | ss_cold, fast | met |
+| Charges of 50, 100, 200, 400, 700 and 1000 fC in one train that give exactly one HIT edge (own) | 6 | 6 | tt, slow | met |
+| Discriminator delay at 11 fC, fast mode (own) | 400 ps | 385 ps | ss_cold, fast | met |
+| Discriminator delay at 11 fC, slow mode (own) | 600 ps | 563 ps | ss_cold, slow | met |
+| HIT width less FOUT's time above VTH at 11 fC (own, stretch) | -1 to 1 ns | 0.878 ns | ss_hot, fast | met |
+| Correct hit on an 11 fC test pulse at rest (own) | 1 | 1 | tt, slow | met |
+| Charge through CINJ against CINJ times VCAL (own) | 10 % | 6.74 % | ff_hot, fast | met |
+| HIT rises that answer no sensor pulse or CAL rise, CAL edges at rest and in flight (own) | 0 | 0 | tt, slow | met |
+| Sensor pulses and test pulses without a hit, CAL edges at rest and in flight (own) | 0 | 0 | tt, slow | met |
+| Share of the inject block in the FOUT noise power (own) | 10 % | 0.00104 % | ss_hot, fast | met |
+| Follower sink VDS less VDSAT at the idle operating point (own) | 50 mV | 67.4 mV | ss_hot, slow | met |
+| Shortest ARM pulse when SPEED changes at the end of SETTLE (own) | 1 ns | 3.36 ns | ff_hot, slow | met |
+| HIT pulses under 1 ns when SPEED changes at the end of SETTLE with FOUT over VTH (own) | 0 | 0 | tt, slow | met |
+| HIT rises that answer no sensor pulse, across EN falls and rises at rest and in flight (own) | 0 | 0 | tt, slow | met |
+| HIT rises for a 40 fC pulse in flight at an EN fall, up to the next EN rise (own) | 1 | 1 | tt, slow | met |
+| Time HIT stays high after EN falls with a pulse in flight (own) | 5 ns | 1.44 ns | ss_cold, fast | met |
+| Correct hits on the 11 fC pulses away from the EN edges of the powerdown bench (own) | 2 | 2 | tt, slow | met |
+| HIT rises for a 40 fC pulse in flight at a SPEED edge with EN high (own) | 1 | 1 | tt, slow | met |
+| Edges of the discriminator's FAST select while ARM is high (own) | 0 | 0 | tt, slow | met |
+| HIT rises before the first pulse of the startup bench, supply ramp with EN high (own) | 0 | 2 | ss_cold, fast | missed |
 
-The walk bench gives the HIT arrival from 8 to 40 fC in one run. The walk
-between those charges is 270 ps (ff_hot, fast) to 491 ps (ss_hot, slow). The offset samples of the 30-sample row
-have a mean of +1.5 mV (ss_cold, slow) to +8.6 mV (ff_hot, fast) over the corners and modes (the mean is positive where HIT fires below
-VTH).
+The walk train gives HIT's arrival and width for eleven charges from 6 to
+40 fC in one run. The walk from 8 to 40 fC is 275 ps (ff_hot, fast) to 513 ps (ss_hot, slow). Corrected from
+HIT's width with a cubic w(T) fitted on six of the charges, the arrival of
+the other five spreads by 0.15 ps (ss_hot and ff_hot, fast) to 5.48 ps
+(ss_cold, slow), and the corrected resolution at
+11 fC is 1.20 to 1.30 times the arrival jitter (datasheet, section 8). The
+offset samples of the 30-sample row have a mean of +1.2 mV (ss_cold, slow) to +9.5 mV (ff_hot, fast) over the
+corners and modes (the mean is positive where HIT fires below VTH).
+
+The test pulse's charge, the current through CINJ and its extracted fringe,
+is 4.9 to 6.7 % above a kit MIM of CINJ's drawn size stepped by the same
+VCAL, the fringe being the difference (datasheet, section 9). Over 30
+mismatch samples at ss_hot in slow mode (`make calibration`, outside CI), the
+11 fC arrival spreads by 117.0 ps (sigma), and by 44.9 ps once each sample's
+own test-pulse arrival is taken off, against a stretch aim of 5 ps. The test
+pulse takes off the discriminator's delay but not its offset
+(`doc/notes/arrival_calibration.rst`).
 
 The drawn blocks have configurations of their own, in which every figure comes
 from the extracted layout. Each ended in SIGNOFF PASS, with the figures below.
 
 | Block | Row | Limit | Worst figure | DRC | LVS | Area |
 |---|---|---|---|---|---|---|
-| tia | TOUT peak on 11 fC, kit-resistor bias, follower input as load | 38 mV | 46.4 mV (ff_hot, slow) | 0 errors | match | 653 um2 |
+| tia | TOUT peak on 11 fC, kit-resistor bias, follower input as load | 38 mV | 45.9 mV (ff_hot, slow) | 0 errors | match | 653 um2 |
 | follower | bandwidth from IN to OUT, discriminator input as load | 0.4 GHz | 0.578 GHz (ss_hot, slow) | 0 errors | match | 490 um2 |
 | bias | discriminator tail unit current after a 2 us supply ramp | 5 to 20 uA | 7.69 uA (ss_cold, fast) | 0 errors | match | 3730 um2 |
 | wake | SETTLE length from EN to ARM, next stages as load | 70 to 200 ns | 98.5 ns (ff_hot, slow) | 0 errors | match | 2579 um2 |
 | disc | delay from INP crossing INN to OUT, 0.1 mV/ps ramp, fast | 400 ps | 382 ps (ss_hot, fast) | 0 errors | match | 1991 um2 |
 | disc | delay from INP crossing INN to OUT, 0.1 mV/ps ramp, slow | 600 ps | 530 ps (ss_hot, slow) | 0 errors | match | 1991 um2 |
+| inject | charge at VCAL = 1 V against a kit MIM of CINJ's drawn size | -10 to 10 % | 6.86 % (ff_hot) | 0 errors | match | 1554 um2 |
 
 Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
@@ -106,16 +135,18 @@ faults were caught. The start-up device left out of the bias block failed the
 start_up row, and Rf drawn at half its length in the TIA's schematic and
 layout failed the tia_transimpedance row, whose fitted transimpedance comes
 from the first step of the channel model alone (bench `front`). In the blocks'
-own runs, the same start-up fault fails the bias block's tail_unit_current row
-and a via left out of the follower's layout fails LVS.
+own runs, the same start-up fault fails the bias block's tail_unit_current row,
+a via left out of the follower's layout fails LVS, and so does a via left out
+of the inject block's hold resistor.
 
-The channel model (`lla/model.py`) predicts the jitter and time walk from 2 to
-40 fC that CI does not simulate. Its larger error in slow mode comes from the
+The channel model (`lla/model.py`) predicts the jitter, time walk and HIT's
+width from 2 to 40 fC that CI does not simulate, and gives the walk
+correction from its own widths. Its larger error in slow mode comes from the
 transistors' FOUT peak, which grows during the pulse by more than any linear
-model of their AC response gives (`doc/notes/model_fit.rst`). `make model-sweep` writes its tables at every
-corner and mode to `doc/model_sweep.rst`. That file was last generated on the
-drawn core before the discriminator followed SPEED and was not generated
-again for this design.
+model of their AC response gives (`doc/notes/model_fit.rst`). `make
+model-sweep` writes its tables at every corner and mode to
+`doc/model_sweep.rst`, with the model's residual walk beside the walk
+bench's.
 
 ## 2. Running it
 
@@ -149,6 +180,8 @@ file and in `doc/crossings.rst`.
 |---|---|
 | `make power-corners` | power and standby at every corner |
 | `make offset-300` | offset on 300 seeded samples at the worst corner and mode of the 30-sample row |
+| `make testpulse-20` | test pulse beside a sensor pulse at 20 fC, every corner and mode, for the datasheet's record |
+| `make calibration` | the 11 fC arrival's spread over 30 mismatch samples, before and after the test-pulse offset is taken off (`signoff/calibration/`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make model-sweep` | the channel model's jitter and walk from 2 to 40 fC at every corner and mode, beside the hit and jitter benches at 8, 11 and 40 fC, in `doc/model_sweep.rst` |
 | `make plots` | the datasheet curves at tt |
@@ -166,7 +199,7 @@ Debian's packages and installs the Python packages of `requirements.txt` into
 | `signoff` | the project's sign-off: runs the benches at every corner, checks DRC and LVS of the drawn blocks and holds each figure to the specification |
 | ngspice 45 | every simulation |
 | xschem | netlists the leaf schematics (`make`) |
-| Magic | draws the five blocks from their scripts (`make layout`) |
+| Magic | draws the six blocks from their scripts (`make layout`) |
 | SKY130 PDK under `$PDK_ROOT` | device models and generators, standard cells for the bench drivers, xschem symbols |
 | Python 3 with numpy, scipy, pytest, matplotlib | bench measurements, the channel model and its fits, their tests and the plots |
 | Python with the klayout module (`$PYTHON_EXE`) | pictures of the layouts (`make layout-plots`) |
@@ -183,6 +216,8 @@ The channel cell (`netlist/channel.spice`) has the ports below, in this order.
 | EN | input | 1.8 V CMOS | 1 runs the channel, 0 sleeps |
 | SPEED | input | 1.8 V CMOS | 1 fast (TIA 1 mA), 0 slow (TIA 200 uA) |
 | VTH | input | 0.1 to 0.5 V from a DAC | threshold, 20 mV above the FOUT baseline of the mode |
+| CAL | input | 1.8 V CMOS | a rising edge gives a test pulse of CINJ times VCAL; low when unused |
+| VCAL | input | 0 to 1.8 V from a DAC | test-pulse amplitude, 0.434 V for 11 fC and 1.58 V for 40 fC on 25.35 fF |
 | HIT | output | 1.8 V CMOS | high while FOUT is above VTH and the channel is armed |
 
 The FOUT baseline differs between the modes by about 43 mV at tt, so VTH must
@@ -195,6 +230,14 @@ the wake block changes only after ARM has fallen, so HIT cannot see the step.
 When EN falls, ARM falls at once and holds HIT low before any bias line is
 parked. A pulse in flight at that moment may lose its hit or have it cut
 short, and gives no second edge (powerdown bench).
+
+A test pulse is given with EN high. Write VCAL, wait 6 us for the injection
+node to settle on it (five return time constants at the slowest corner), and
+raise CAL. The rising edge gives one hit. CAL may fall any time after 20 ns,
+and the node then returns to VCAL over about a microsecond without a HIT
+edge, at rest or with a sensor pulse in flight (testpulse bench). The next
+test pulse should come 6 us after the fall. Where no test pulse is given,
+CAL stays low and VCAL may rest at 0 V.
 
 ## 5. Power at every corner
 
@@ -218,7 +261,10 @@ mode, ff_hot in fast mode, was run again on 300 seeded samples (`make offset-300
 OFFSET_CORNER=... OFFSET_SPEED=...`, every block extracted, with the search
 of 14 points that the bench had then), which gave a sigma of 3.67 mV (300
 samples) against the 5 mV limit and a mean of
-+9.94 mV. The offsets of those samples lie from -0.1 to 19.2 mV.
++9.94 mV. The offsets of those samples lie from -0.1 to 19.2 mV. That run
+was made before the swing clamp and the inject block were added and was not
+made again. The new devices change the seeded draws of the 30-sample row,
+whose ff_hot sigma in fast mode went from 3.42 to 4.51 mV.
 
 Each block's shortest bench was run at the crossings of the ranges
 (`make crossings`) on the drawn core before the discriminator followed SPEED.
@@ -232,8 +278,9 @@ The curves below come from `make plots`, which runs the hit and jitter benches
 at 8, 11 and 40 fC and the loop, model and wake benches at tt, with every
 block extracted, and writes them to `doc/plots`. The first shows FOUT and HIT
 for an 11 fC hit in both modes, on steps of 9.5 ps at most over the pulse. The second
-gives jitter and time walk against charge, as the channel model's lines and
-the transistor points of the jitter and hit benches. The third is the wake-up
+gives jitter, time walk and the arrival corrected from HIT's width against
+charge, as the channel model's lines and the transistor points of the
+jitter, hit and walk benches. The third is the wake-up
 from EN, the fourth the TIA loop gain with its phase margins, and the fifth
 the FOUT noise density that the jitter figure integrates.
 
@@ -252,7 +299,10 @@ cell, and each block has its substrate and well rings tied inside.
 
 - tia: the input device has a dummy finger at each end and its own substrate
   ring, Rf is a straight res_high_po strip between two dummy strips, Cf is a
-  MIM capacitor over Rf's FB end, and the PMOS loads sit in one n-well.
+  MIM capacitor over Rf's FB end, and the PMOS loads sit in one n-well. The
+  swing clamp, an nfet_01v8 from VDD to IN with its gate on OUT, sits beside
+  Rf and Cf and holds IN up on charges of hundreds of fC
+  (`doc/notes/large_charge.rst`).
 - follower: one p+ ring round the cell, and a dummy finger at each end of the
   sink.
 - bias: the PMOS row in an n-well ring and the NMOS row on the substrate ring,
@@ -264,32 +314,37 @@ cell, and each block has its substrate and well rings tied inside.
 - disc: the input pair as a common-centroid array (ABBA) with dummies at both
   ends, the loads interdigitated between dummy strips, and each stage's base
   and fast-mode tails in one row (`doc/notes/disc_layout.rst`).
+- inject: CINJ as a 3.4 um square MIM with its top plate on IN, the hold
+  capacitor over the 41 strips of the hold resistor, and the pull-down and
+  CAL buffer beside them (`doc/notes/inject.rst`).
 
 The table gives the size of each block as signoff extracted it.
 
 | Block | Area | Wiring capacitance |
 |---|---|---|
-| tia | 653 um2 | 128 fF |
+| tia | 653 um2 | 132 fF |
 | follower | 490 um2 | 64 fF |
 | bias | 3730 um2 | 422 fF |
 | wake | 2579 um2 | 268 fF |
 | disc | 1991 um2 | 355 fF |
+| inject | 1554 um2 | 96 fF |
 
 ![TIA layout](doc/plots/tia_layout.png)
 ![Follower layout](doc/plots/follower_layout.png)
 ![Bias block layout](doc/plots/bias_layout.png)
 ![Wake block layout](doc/plots/wake_layout.png)
 ![Discriminator layout](doc/plots/disc_layout.png)
+![Inject block layout](doc/plots/inject_layout.png)
 
 ## 9. Layout of the project
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf schematics: wake, bias, tia, follower, disc |
-| `layout/` | Magic scripts of the drawn blocks: tia, follower, bias, wake, disc |
+| `xschem/` | leaf schematics: wake, bias, tia, follower, disc, inject |
+| `layout/` | Magic scripts of the drawn blocks: tia, follower, bias, wake, disc, inject |
 | `netlist/channel.spice` | upper level, with the wire estimates between blocks |
 | `benches/` | one ngspice deck a bench, and the shared fixture |
-| `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`), the channel model (`lla.model`, its fits and its bench `lla.model_bench`), the plots, the datasheet table and the layout pictures |
-| `signoff/` | sign-off configurations of the channel and the drawn blocks, the locked rows and the pending list; `signoff/crossings/` holds the crossings, outside CI |
+| `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`, `lla.testpulse`), the walk correction (`lla.walk_correction`), the channel model (`lla.model`, its fits and its bench `lla.model_bench`), the plots, the datasheet table and the layout pictures |
+| `signoff/` | sign-off configurations of the channel and the drawn blocks, the locked rows and the pending list; `signoff/crossings/` and `signoff/calibration/` hold the crossings and the mismatch calibration, outside CI |
 | `tests/` | unit tests of the measurements, written test cases and the planted faults |
 | `doc/` | the datasheet, design review results, the crossings, the model sweep, notes on design failures, attempt records, and the plots |
