@@ -51,15 +51,31 @@ build/layout/%.gds: layout/%.tcl
 # Checks
 # ----------------------------------------------------------------------------
 
-# Unit tests, then every sign-off configuration whole. Open items are printed first.
+# Unit tests and every sign-off configuration whole. Open items are printed first. The unit tests
+# and the blocks' configurations run beside the channel's, whose benches keep every core busy,
+# and their logs are printed after it; any one that fails fails the target.
+BLOCK_CONFIGS := $(filter-out signoff/channel.toml,$(CONFIGS))
+
 test: netlists layout
-	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@jobs=""; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & jobs="$$! pytest"; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$! $$name"; \
+	done; \
+	echo "signoff run signoff/channel.toml"; \
+	signoff run signoff/channel.toml; status=$$?; \
+	set -- $$jobs; \
+	while [ $$# -gt 0 ]; do \
+	    if [ $$2 = pytest ]; then echo "pytest"; else echo "signoff run signoff/$$2.toml"; fi; \
+	    wait $$1 || status=1; \
+	    cat build/logs/$$2.log; \
+	    shift 2; \
+	done; \
+	exit $$status
 
 # Every bench of the channel at the typical corner, with its figures
 typical: netlists layout

@@ -124,8 +124,9 @@ def linearity(folder, vdd):
     show("nonlinearity_pct", rules.nonlinearity(charges, peaks))
 
 
-# Walk train: the correction is fitted on these charges and judged on the others up to 45 fC.
-# Charges above that are the large charges, each of which must give one HIT edge.
+# Pulses up to 45 fC are the walk train, whose correction is fitted on the charges of
+# walk_correction.CALIBRATION_FC and judged on the others. Larger pulses are the large charges,
+# each of which must give one HIT edge.
 LARGEST_WALK_FC = 45
 RESOLUTION_FC = 11
 WALK_SPAN_FC = (8, 40)

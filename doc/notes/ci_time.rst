@@ -89,3 +89,55 @@ The rows of that run give the figures of the whole run before the change
 (jitter 5.85 and 6.24 ps, wake-up 175 ns, offset sigma 3.42 mV, phase margin
 49.3 degrees, discriminator delays 383 and 557 ps), within the shifts that
 doc/notes/time_step.rst gives.
+
+CI over its aim again with the walk train and the test pulse
+============================================================
+
+Failure
+-------
+
+With the walk train, the test-pulse bench, the inject block on IN and the
+TIA's swing clamp, a whole ``signoff run signoff/channel.toml`` took 25.6 min
+of rows (215 CPU-minutes by the times of its run folders). The offset search
+had grown to 47 CPU-minutes, the new walk bench took 20 and the 30 mismatch
+samples of the calibration rows 10. With the first four changes below, ``.ci/run`` on a
+clean clone with 8 cores and an empty HOME passed in 30 min 23 s, 22.4 min of
+it the channel's rows and 3.8 min its planted faults.
+
+Cause
+-----
+
+- Each ngspice run spends about 5 s reading the extracted cells (about 500
+  kit device instances) before its first operating point, so the 240 runs of
+  the offset search cost 20 CPU-minutes in reading alone.
+- With the inject block and the clamp added, most offset samples need gmin
+  stepping at every operating point of the search, after a plain Newton
+  attempt that fails.
+- ``make test`` ran the unit tests and the seven configurations one after
+  another, so the blocks' DRC, LVS and extraction, which use one core each,
+  came after the channel's rows on an otherwise idle machine.
+
+Fix
+---
+
+- The offset search skips the plain Newton attempt (``.options noopiter``).
+  On the same samples it gives the same trip points, and a sample takes
+  about 9 s in place of 12 s.
+- The calibration rows, 30 mismatch samples of one corner and mode, moved to
+  a configuration of their own (``signoff/calibration/``, ``make
+  calibration``) outside CI, with their figures recorded in the datasheet.
+- The walk train's grids cover 4.3 ns from each pulse (HIT falls at most
+  3.73 ns after the pulse at 40 fC, at ss_cold in slow mode) and 2 ns round
+  each large charge, the wake train's 1.7 ns from each pulse (the settled
+  arrival is 1.41 ns at most), the test-pulse bench waits two return time
+  constants rather than four before its in-flight edges, and the hit bench
+  takes steps of up to 5 ns over its quiet microsecond. The figures at tt
+  did not move.
+- ``make test`` runs the unit tests and the blocks' configurations beside
+  the channel's and prints their logs after it. Any one that fails still
+  fails the target.
+
+Check
+-----
+
+CHECK_TEXT
