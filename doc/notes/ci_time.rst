@@ -140,4 +140,10 @@ Fix
 Check
 -----
 
-CHECK_TEXT
+``.ci/run`` on a clean clone with 8 cores and an empty HOME then passed in
+29 min 22 s. The channel's rows took 23.9 min with the unit tests and the
+blocks' configurations running beside them, and its planted faults 4.8 min.
+The unit tests and all six blocks' configurations had ended before the
+channel's rows did. Every row figure was the same as in the whole run before
+the changes to the grids and steps. About half a minute of the 30-minute aim
+is left, so the next bench must come with a cut of its own.

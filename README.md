@@ -37,8 +37,10 @@ below is judged with all six blocks extracted.
 ## 1. Results
 
 The table below gives each row of `signoff/channel.toml` as the whole
-`signoff run signoff/channel.toml` of 2026-12-21 printed it, at tt, ss_cold,
-ss_hot and ff_hot in both modes. In that run all six blocks (wake, bias, tia,
+`signoff run signoff/channel.toml` of the last clean-clone CI run (section 2,
+2026-12-21) printed it, at tt, ss_cold, ss_hot and ff_hot in both modes. An
+earlier whole run of the same circuit, before the last changes to the
+benches' grids and steps, printed the same figures. In that run all six blocks (wake, bias, tia,
 follower, disc, inject) are extracted from their layouts (capacitance only),
 and the upper level adds its own wire estimates between blocks. The two model
 rows compare the channel model, fitted to block simulations of the same run,
@@ -165,13 +167,15 @@ what CI runs):
     make test
 
 The last run of `.ci/run` on a clean clone with 8 cores and an empty HOME took
-27 min 54 s and passed: 115 unit tests, the channel in SIGNOFF OPEN on
-startup_quiet alone with both planted faults caught, and bias, disc, follower,
-tia and wake in SIGNOFF PASS. The channel's configuration takes 24.5 min of
-it. Two earlier runs on the same benches took 26 min 41 s (176 CPU-minutes)
-and 28 min 26 s, so about 2 min of the 30-minute aim is left. Its largest benches are the offset search (240 runs), the
-powerdown, wake, startup and arm benches, and the planted start-up fault,
-which reruns the startup bench at every corner (`doc/notes/ci_time.rst`).
+29 min 22 s and passed: 150 unit tests, the channel in SIGNOFF OPEN on
+startup_quiet alone with both planted faults caught, and bias, disc,
+follower, inject, tia and wake in SIGNOFF PASS. `make test` runs the unit
+tests and the blocks' configurations beside the channel's, whose rows take
+23.9 min and its planted faults 4.8 min, and prints their logs after it.
+About half a minute of the 30-minute aim is left. The largest benches are the
+offset search (240 runs), the wake, startup, walk and powerdown benches, and
+the planted start-up fault, which reruns the startup bench at every corner
+(`doc/notes/ci_time.rst`).
 
 The longer runs below lie outside CI, and their results are recorded in this
 file and in `doc/crossings.rst`.
