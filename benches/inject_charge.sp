@@ -55,9 +55,9 @@ vquiet_rest quiet_rest 0 0.7
 hquiet      quiet_out  0 vquiet_in 1
 xquiet quiet_vdd 0 quiet_in quiet_cal quiet_vcal inject
 
-* The TIA's 5 kOhm feedback resistor, sensed the same way
+* A kit resistor of Rf's drawn size, sensed the same way
 vrf_sense rf_top 0 0
-rrf       rf_top 0 5k
+xrf       rf_top 0 0 sky130_fd_pr__res_high_po W=0.69 L=9.6
 hrf       rf_out 0 vrf_sense 1
 
 .csparam t_rise={cal_rise} t_fall={cal_fall} vdd_level={vdd}

@@ -80,7 +80,10 @@ frequency, to 0.27 % at 1 GHz.
 
 The bench checks this with .noise on a second injector whose IN is held by an
 ideal source, and gives the noise power into IN from 100 kHz to 1 GHz as a
-share of the feedback resistor's own over the same band. The feedback
+share of that of a kit res_high_po of Rf's drawn size over the same band.
+The figures of section 5 were taken with an ideal 5 kOhm resistor as that
+reference, which a later tt and ff_hot run with the kit resistor matched
+within 0.012 percentage points (0.0049 % and 0.092 % at tt). The feedback
 resistor is only one part of the channel's output noise, so the share of
 that noise is lower still. Section 5 gives the shares at each corner.
 
