@@ -17,7 +17,8 @@ import numpy as np
 
 from . import rules
 from .spice import deck_body, signoff_run, simulate
-from .waveform import MeasureError, column, crossings, pulse_starts, read_table, value_at
+from .post import show
+from .waveform import MeasureError, column, crossings, pulse_starts, read_table, value_at, window
 
 FULL_STOP        = 4.7e-6
 CALIBRATION_STOP = 230e-9        # the sensor pulse and the test pulse at rest, no more
@@ -76,10 +77,6 @@ def timing(time, hit, start, level):
     return rise - start, fall - rise
 
 
-def show(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def judge(table, vdd, cinj_drawn, calibration):
     time, out = column(table, "time"), column(table, "hit_out")
     sensor, cal = column(table, "sensor"), column(table, "cal_in")
@@ -106,9 +103,9 @@ def judge(table, vdd, cinj_drawn, calibration):
 
     # Injected charge against a kit MIM of CINJ's drawn size stepped by VCAL
     start, stop = first_rise + CHARGE_WINDOW[0], first_rise + CHARGE_WINDOW[1]
-    inside, current = window_of(time, column(table, "cinj_current"), start, stop)
+    inside, current = window(time, column(table, "cinj_current"), start, stop)
     injected = np.trapezoid(current, inside)
-    inside, current = window_of(time, column(table, "ref_current"), start, stop)
+    inside, current = window(time, column(table, "ref_current"), start, stop)
     reference = np.trapezoid(current, inside)
     if not reference > 0:
         raise MeasureError("the reference MIM takes no charge")
@@ -130,13 +127,6 @@ def judge(table, vdd, cinj_drawn, calibration):
     false, extra, missed = edge_faults(time, out, causes(time, sensor, cal, level), level)
     show("false_edges", false + extra)
     show("missed_hits", missed)
-
-
-def window_of(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 10:
-        raise MeasureError(f"the run holds too few points from {start:.4g} to {stop:.4g} s")
-    return time[inside], value[inside]
 
 
 def main(argv=None):
