@@ -172,7 +172,7 @@ def charge_plot(run, out):
 
 
 def wake_plot(run, out):
-    """HIT of the wake train from EN, one trace a mode, with the wake time of the quiet runs."""
+    """HIT from EN in the wake bench's train, which starts at the wake time, one trace a mode."""
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for offset, (speed, mode) in enumerate(MODES.items()):
         folder = point(run, "wake", f"tt_speed_{speed}")
@@ -186,11 +186,11 @@ def wake_plot(run, out):
             if start < 400e-9:
                 axes.plot([start * 1e9] * 2, [1.3 * offset - 0.15, 1.3 * offset - 0.02], color="gray", linewidth=0.8)
     axes.axvline(20, color="black", linestyle=":", label="EN rises")
-    axes.set_xlabel("time (ns); sensor pulses every 25 ns marked below each trace")
+    axes.set_xlabel("time (ns); sensor pulses every 25 ns from the wake time, marked below each trace")
     axes.set_ylabel("HIT (normalised)")
     axes.set_yticks([])
     axes.legend(fontsize=7, loc="upper right")
-    axes.set_title("Wake-up from EN at tt: HIT of the woken train")
+    axes.set_title("Wake-up from EN at tt: HIT of the train from the wake time")
     finish(figure, Path(out) / "wake.png")
 
 

@@ -21,7 +21,12 @@ def show(name, value):
 
 
 # Widest bracket that the offset bench's search may end with
-OFFSET_RESOLUTION = 0.05e-3
+OFFSET_RESOLUTION = 0.12e-3
+
+
+# Threshold over the FOUT baseline of a channel at the limits of the offset rows: VTH 20 mV over
+# the baseline, less a mean offset of 2 mV and three times a sigma of 5 mV
+WORST_THRESHOLD = 20e-3 - 2e-3 - 3 * 5e-3
 
 
 def level_of(vdd):
@@ -64,6 +69,9 @@ def jitter(folder, vdd):
     show("slope_mv_per_ps", slope * 1e3 * 1e-12)
     show("crossing_ns", (edge - start) * 1e9)
     show("jitter_ps", rules.jitter(rms, slope) * 1e12)
+    rate, zero_rate = rules.crossing_rate(column(noise, "frequency").real, np.abs(column(noise, "fout_density")), WORST_THRESHOLD)
+    show("zero_rate_ghz", zero_rate * 1e-9)
+    show("crossing_rate_hz", rate)
 
 
 def loop_bench(folder, vdd):

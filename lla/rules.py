@@ -169,6 +169,24 @@ def slope_at(time, signal, threshold, after, direction="rise", span=None):
     return (later - before) / (2 * span), edge
 
 
+def crossing_rate(frequency, density, level, low=1e5, high=1e10):
+    """Rice's rate of upcrossings of a level by Gaussian noise of one-sided density (V/sqrt(Hz)).
+
+    nu(u) = sqrt(m2 / m0) exp(-u^2 / 2 m0), with m0 the integral of S(f) and m2 that of f^2 S(f)
+    over the band. Returns the rate in Hz and the rate of zero upcrossings.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.shape != density.shape or not len(frequency) or not np.all(np.isfinite(density)):
+        raise MeasureError("the noise density is empty, unequal in length to its frequencies or not finite")
+    variance = integrated_noise(frequency, density, low, high) ** 2
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    second = np.trapezoid(frequency[inside] ** 2 * density[inside] ** 2, frequency[inside])
+    if not variance > 0:
+        raise MeasureError("the noise density integrates to nothing")
+    zero_rate = math.sqrt(second / variance)
+    return zero_rate * math.exp(-level ** 2 / (2 * variance)), zero_rate
+
+
 def jitter(noise_rms, slope):
     if not slope > 0:
         raise MeasureError(f"slope of {slope:.4g} V/s at the threshold is not rising")

@@ -3,8 +3,8 @@
 # ============================================================================
 """Command bench for signoff: python3 -m lla.wake benches/wake.sp.
 
-The quiet run needs the train's result for the time of its one pulse, so the three runs of the
-plain deck are driven from here rather than from one ngspice control block.
+The first correct slot is searched by runs that hold one pulse each, so the plain deck is driven
+from here rather than from one ngspice control block.
 """
 
 import argparse
@@ -16,11 +16,11 @@ from .waveform import MeasureError, column, pulse_starts, read_table
 
 PERIOD      = 25e-9
 ENABLE_AT   = 20e-9
-TRAIN_SPAN  = 1.5e-6
-SHORT_SLOTS = 20                         # first train; the long one only if it shows no wake time
-QUIET_TRIES = 4
+LAST_SLOT   = 39                         # pulse 1 us after EN, the wake-up limit
+FIRST_GUESS = 5                          # 150 ns, near the wake time of the drawn channel
+TRAIN_SLOTS = 10                         # correct slots from the wake time on
 TOLERANCE   = {0: 60e-12, 1: 30e-12}     # the mode's jitter limit
-SETTLED     = 6                          # pulses in the settled run
+SETTLED     = 4                          # pulses in the settled run
 GRID_STEP   = 18e-12                     # steps of 9.5 ps at most, see step_grid
 GRID_SPAN   = 1.7e-9                     # from each pulse start, over the HIT edge
 
@@ -54,6 +54,45 @@ def train_starts(table, stop):
     return [start for start in starts if start + rules.HIT_WINDOW <= stop]
 
 
+def pulse_time(slot):
+    return ENABLE_AT + (slot + 1) * PERIOD
+
+
+def first_correct(correct, guess=FIRST_GUESS, last=LAST_SLOT):
+    """Smallest slot in 0..last for which correct(slot) holds, taking correctness to last once
+    reached. Probes the guess, then steps away from it by 1, 2, 4 and so on slots until the
+    answer changes, and halves the span left. None if even the last slot is not correct."""
+    guess = min(max(guess, 0), last)
+    known_false, known_true, distance = -1, None, 1
+    if correct(guess):
+        known_true = guess
+        while known_true > 0 and known_false < 0:
+            probe = max(0, guess - distance)
+            if correct(probe):
+                known_true = probe
+            else:
+                known_false = probe
+            distance *= 2
+    else:
+        known_false = guess
+        while known_true is None:
+            if known_false >= last:
+                return None
+            probe = min(last, guess + distance)
+            if correct(probe):
+                known_true = probe
+            else:
+                known_false = probe
+            distance *= 2
+    while known_true - known_false > 1:
+        probe = (known_false + known_true) // 2
+        if correct(probe):
+            known_true = probe
+        else:
+            known_false = probe
+    return known_true
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lla.wake")
     parser.add_argument("deck")
@@ -63,8 +102,7 @@ def main(argv=None):
         folder, vdd, speed = bench.folder, bench.vdd, bench.speed
         level, tolerance = vdd / 2, TOLERANCE[speed]
         body = deck_body(arguments.deck)
-        stop = ENABLE_AT + TRAIN_SPAN + 0.8 * PERIOD
-        common = {"speed": speed, "en_at": ENABLE_AT, "period": PERIOD, "stop": stop}
+        common = {"speed": speed, "en_at": ENABLE_AT, "period": PERIOD}
 
         def simulate(name, **parameters):
             return run(folder, name, body, bench.header, bench.netlist, common | parameters)
@@ -79,44 +117,38 @@ def main(argv=None):
         arrival = rules.settled_arrival(answers, tolerance)
         print(f"settled_arrival_ns = {arrival * 1e9:.6g}")
 
-        # Woken train of SHORT_SLOTS slots, then over the whole span only if that one shows no wake time
-        short_stop = ENABLE_AT + SHORT_SLOTS * PERIOD + 0.8 * PERIOD
-        for name, train_stop in (("train", short_stop), ("train_long", stop)):
-            train = simulate(name, awake=0, first_pulse=PERIOD, stop=train_stop)
-            starts = train_starts(train, train_stop)
-            if max(abs(a - b) for a, b in zip(others, starts)) > 5e-12:
-                raise MeasureError("the settled and woken trains have different pulses")
-            arrivals = [arrival] * len(starts)
-            results = rules.slot_results(column(train, "time"), column(train, "hit_out"), starts, level, ENABLE_AT, arrivals, tolerance)
-            woken = rules.wake_time(results, starts, ENABLE_AT)
-            if woken is not None:
-                break
+        def woken(name, slot, count):
+            """Slot results of a run with no pulse from EN to the slot, then count pulses."""
+            stop = pulse_time(slot + count - 1) + 0.8 * PERIOD
+            period = PERIOD if count > 1 else 1
+            table = simulate(name, awake=0, first_pulse=(slot + 1) * PERIOD, period=period, stop=stop)
+            starts = train_starts(table, stop)
+            expected = [pulse_time(slot + index) for index in range(count)]
+            if len(starts) != count or max(abs(a - b) for a, b in zip(starts, expected)) > 5e-12:
+                raise MeasureError(f"the {name} run does not hold {count} pulses from {expected[0] * 1e9:.1f} ns")
+            return rules.slot_results(column(table, "time"), column(table, "hit_out"), starts, level, ENABLE_AT,
+                                      [arrival] * count, tolerance)
+
+        # First slot whose lone pulse is answered correctly, then a train from it
+        probes = []
+
+        def lone_pulse_correct(slot):
+            probes.append(slot)
+            return woken(f"quiet{len(probes) - 1}", slot, 1)[0]
+
+        slot = first_correct(lone_pulse_correct)
+        print(f"quiet_runs = {len(probes)}")
+        if slot is None:
+            print(f"no lone pulse up to {pulse_time(LAST_SLOT) * 1e9 - ENABLE_AT * 1e9:.0f} ns after EN is answered "
+                  "correctly, so there is no wake time", file=sys.stderr)
+            return 0
+        results = woken("train", slot, TRAIN_SLOTS)
         print(f"train_slots = {len(results)}")
         print(f"slots_correct = {sum(results)}")
-        if woken is None:
-            print("the woken train does not end in ten correct slots, so there is no wake time", file=sys.stderr)
+        if not all(results):
+            print(f"the train from slot {slot} holds a wrong slot, so there is no wake time", file=sys.stderr)
             return 0
-        print(f"train_wake_ns = {woken * 1e9:.6g}")
-
-        # Quiet runs: no pulse until the wake time, then one
-        first = round(woken / PERIOD) - 1
-        for attempt in range(QUIET_TRIES):
-            slot = first + attempt
-            if slot >= len(starts):
-                break
-            quiet = simulate(f"quiet{attempt}", awake=0, first_pulse=(slot + 1) * PERIOD, period=1,
-                             stop=starts[slot] + 2 * rules.RELEASE)
-            time, out = column(quiet, "time"), column(quiet, "hit_out")
-            pulse = starts[slot]
-            found = pulse_starts(time, column(quiet, "sensor"))
-            if len(found) != 1 or abs(found[0] - pulse) > 5e-12:
-                raise MeasureError(f"the quiet run does not hold one pulse at {pulse * 1e9:.1f} ns")
-            correct, arrival = rules.hit_correct(time, out, pulse, level, quiet_from=ENABLE_AT)
-            if correct and abs(arrival - arrivals[slot]) <= tolerance and all(results[slot:]):
-                print(f"quiet_runs = {attempt + 1}")
-                print(f"wake_ns = {(pulse - ENABLE_AT) * 1e9:.6g}")
-                return 0
-        print(f"no quiet run from slot {first} on gives a correct first hit, so there is no wake time", file=sys.stderr)
+        print(f"wake_ns = {(pulse_time(slot) - ENABLE_AT) * 1e9:.6g}")
         return 0
     except MeasureError as error:
         print(f"Error: wake: {error}", file=sys.stderr)

@@ -70,10 +70,10 @@ def test_hit_post_needs_exactly_one_pulse(tmp_path, capsys):
     assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
-def search_points(folder, flip, steps=14, baseline=0.2, flip_of=None):
+def search_points(folder, flip, steps=11, baseline=0.2, flip_of=None):
     """A bisection of VTH round the baseline, as the offset bench writes it."""
     flip_of = flip_of or (lambda threshold: threshold < flip)
-    low, high, lines = baseline - 0.05, baseline + 0.05, []
+    low, high, lines = baseline - 0.03, baseline + 0.03, []
     for step in range(steps):
         point = low if step == 0 else high if step == 1 else (low + high) / 2
         hit = VDD if flip_of(point) else 0.0
@@ -88,13 +88,13 @@ def search_points(folder, flip, steps=14, baseline=0.2, flip_of=None):
 def test_offset_post_gives_the_flip_less_the_baseline(tmp_path, capsys, flip, offset_mv):
     search_points(tmp_path, flip)
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["offset_mv"] == pytest.approx(offset_mv, abs=0.03)
+    assert figures(capsys)["offset_mv"] == pytest.approx(offset_mv, abs=0.06)
 
 
 def test_offset_post_fails_on_a_search_that_did_not_close(tmp_path, capsys):
-    search_points(tmp_path, 0.2032, steps=8)
+    search_points(tmp_path, 0.2032, steps=9)
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
-    search_points(tmp_path, 0.26)
+    search_points(tmp_path, 0.232)
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
@@ -150,6 +150,37 @@ def noise_devices(folder, bias=3e-4, tia=4e-4, parts=True, total=None, inject=0.
         rows["onoise_total_r.xdut.xopen.xtia.xr1.rbody_thermal"] = 0.0
     rows["onoise_total"] = total if total is not None else (bias ** 2 + tia ** 2 + inject ** 2) ** 0.5
     (folder / "noise_devices.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in rows.items()))
+
+
+def jitter_tables(folder, density=20e-9):
+    frequency = np.linspace(1e5, 1e10, 20001)
+    write_table(folder / "noise.txt", {"frequency": frequency, "fout_density": np.full_like(frequency, density)})
+    time = np.arange(0, 1.2e-6, 10e-12)
+    pulse = 1.1e-6
+    fout = 0.2 + np.clip(time - pulse, 0, 1e-9) * 50e6                  # 50 mV/ns from the pulse start
+    write_table(folder / "slope.txt", {"time": time, "fout": fout, "vth_in": np.full_like(time, 0.22),
+                                       "sensor": triangle_train(time, [pulse])})
+
+
+def test_jitter_post_gives_noise_over_slope_and_rices_rate(tmp_path, capsys):
+    jitter_tables(tmp_path)
+    assert post.main(["jitter", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    found = figures(capsys)
+    rms = 20e-9 * np.sqrt(1e10 - 1e5)
+    assert found["noise_uv"] == pytest.approx(rms * 1e6, rel=1e-3)
+    assert found["slope_mv_per_ps"] == pytest.approx(0.05, rel=1e-3)
+    assert found["jitter_ps"] == pytest.approx(rms / 50e6 * 1e12, rel=1e-3)
+    assert found["zero_rate_ghz"] == pytest.approx(10 / np.sqrt(3), rel=1e-3)
+    margin = 20e-3 - 2e-3 - 15e-3
+    assert found["crossing_rate_hz"] == pytest.approx(1e10 / np.sqrt(3) * np.exp(-margin ** 2 / 2 / rms ** 2), rel=1e-2)
+
+
+def test_jitter_post_fails_without_its_noise(tmp_path, capsys):
+    jitter_tables(tmp_path)
+    (tmp_path / "noise.txt").write_text("frequency fout_density\n1e5 garbled\n")
+    assert post.main(["jitter", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    (tmp_path / "noise.txt").unlink()
+    assert post.main(["jitter", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
 def test_noise_share_of_known_contributions(tmp_path, capsys):

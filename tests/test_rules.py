@@ -149,6 +149,27 @@ def test_white_noise_integrates_to_its_known_rms():
         rules.integrated_noise(frequency[10:], density[10:])
 
 
+def test_band_limited_white_noise_crosses_zero_at_its_band_over_root_three():
+    # Flat density to 1 GHz: m0 = S B, m2 = S B^3 / 3, so sqrt(m2 / m0) = B / sqrt(3)
+    frequency = np.linspace(1e5, 1e10, 200001)
+    density = np.where(frequency <= 1e9, 20e-9, 0.0)
+    rms = 20e-9 * np.sqrt(1e9 - 1e5)
+    rate, zero_rate = rules.crossing_rate(frequency, density, 0.0)
+    assert zero_rate == pytest.approx(1e9 / np.sqrt(3), rel=2e-3)
+    assert rate == pytest.approx(zero_rate)
+    at_three_sigma, _ = rules.crossing_rate(frequency, density, 3 * rms)
+    assert at_three_sigma == pytest.approx(zero_rate * np.exp(-4.5), rel=1e-3)
+    assert rules.crossing_rate(frequency, density, -3 * rms)[0] == pytest.approx(at_three_sigma)
+    doubled, _ = rules.crossing_rate(frequency, 2 * density, 3 * rms)
+    assert doubled == pytest.approx(zero_rate * np.exp(-4.5 / 4), rel=1e-3)
+
+
+@pytest.mark.parametrize("density", [np.array([1e-9, np.nan, 1e-9]), np.zeros(3), np.ones(2) * 1e-9])
+def test_a_garbled_or_empty_density_gives_no_crossing_rate(density):
+    with pytest.raises(MeasureError):
+        rules.crossing_rate(np.array([1e5, 1e9, 1e10]), density, 1e-3)
+
+
 def test_slope_at_a_threshold_on_a_known_edge():
     time = np.arange(0, 3e-9, 1e-12)
     signal = 0.2 + np.clip(time - 1e-9, 0, None) * 1e8          # 0.1 mV/ps from 1 ns

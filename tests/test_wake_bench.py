@@ -46,3 +46,34 @@ def test_the_step_grid_breaks_every_18_ps_over_its_span():
 def test_a_grid_longer_than_the_period_fails():
     with pytest.raises(MeasureError):
         wake.step_grid(45e-9, 1.5e-9)
+
+
+@pytest.mark.parametrize("first", [0, 1, 3, 5, 6, 7, 12, 30, 39])
+def test_the_search_finds_the_first_correct_slot(first):
+    probed = []
+
+    def correct(slot):
+        probed.append(slot)
+        return slot >= first
+
+    assert wake.first_correct(correct) == first
+    assert first in probed and (first == 0 or first - 1 in probed)
+    assert len(probed) <= 12 and len(set(probed)) == len(probed)
+
+
+def test_the_search_gives_nothing_when_no_slot_is_correct():
+    probed = []
+    assert wake.first_correct(lambda slot: probed.append(slot) or False) is None
+    assert probed[-1] == wake.LAST_SLOT
+
+
+def test_a_slot_next_to_the_guess_takes_two_runs():
+    probed = []
+    assert wake.first_correct(lambda slot: probed.append(slot) or slot >= wake.FIRST_GUESS + 1) == wake.FIRST_GUESS + 1
+    assert probed == [wake.FIRST_GUESS, wake.FIRST_GUESS + 1]
+
+
+def test_a_slot_just_under_the_guess_takes_two_runs():
+    probed = []
+    assert wake.first_correct(lambda slot: probed.append(slot) or slot >= wake.FIRST_GUESS) == wake.FIRST_GUESS
+    assert probed == [wake.FIRST_GUESS, wake.FIRST_GUESS - 1]
