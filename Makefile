@@ -11,8 +11,9 @@ LEAVES   := wake bias tia follower disc inject
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Drawn blocks, one Magic script each
-LAYOUTS  := tia follower bias wake disc inject
+# Drawn blocks, one Magic script each, and the channel placed from them
+BLOCKS   := tia follower bias wake disc inject
+LAYOUTS  := $(BLOCKS) channel
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
 .PHONY: all netlists layout layout-plots test typical power-corners offset-300 testpulse-20 calibration crossings model-sweep plots datasheet clean
@@ -41,11 +42,15 @@ build/netlist/%.spice: xschem/%.sch
 # Layouts from the Magic scripts
 # ----------------------------------------------------------------------------
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# The channel reads the built blocks and writes its LEF beside its GDS.
+build/layout/channel.gds: $(BLOCKS:%=build/layout/%.gds)
+build/layout/channel.lef: build/layout/channel.gds
 
 # ----------------------------------------------------------------------------
 # Checks

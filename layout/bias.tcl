@@ -2,6 +2,8 @@
 # bias.tcl    Layout of the constant-gm reference and bias lines
 # ============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ----------------------------------------------------------------------------
 # Device rows, left to right (um)
 # ----------------------------------------------------------------------------
@@ -171,29 +173,8 @@ set strip_pad      1.08
 set contact_length 2.16
 
 # ----------------------------------------------------------------------------
-# Drawing helpers
+# Stubs to the tracks
 # ----------------------------------------------------------------------------
-
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - $::stub_half}] [expr {$y - 0.16}] [expr {$x + $::stub_half}] [expr {$y + 0.16}]
-}
-
-proc via23 {x y} {
-    rect metal2 [expr {$x - $::stub_half}] [expr {$y - 0.185}] [expr {$x + $::stub_half}] [expr {$y + 0.185}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - $::track_half}] [expr {$y - $::track_half}] [expr {$x + $::track_half}] [expr {$y + $::track_half}]
-}
 
 proc stub {x y1 y2} {
     rect metal2 [expr {$x - $::stub_half}] [expr {min($y1, $y2)}] [expr {$x + $::stub_half}] [expr {max($y1, $y2)}]
@@ -205,45 +186,8 @@ proc route {half net x y} {
     set track [dict get $::tracks $half $net]
     via12 $x $y
     stub $x $y $track
-    via23 $x $track
+    via23 $x $track $::track_half $::track_half
     dict lappend ::reach $half,$net $x
-}
-
-# Tap ring with contacts and first metal on every side
-proc ring {diff contact x1 y1 x2 y2} {
-    set w $::ring_width
-    set inset [expr {($w - 0.17) / 2.0}]
-    set end   [expr {$w + 0.2}]
-    foreach side [list \
-            [list $x1 $y1 $x2 [expr {$y1 + $w}]] [list $x1 [expr {$y2 - $w}] $x2 $y2] \
-            [list $x1 $y1 [expr {$x1 + $w}] $y2] [list [expr {$x2 - $w}] $y1 $x2 $y2]] {
-        lassign $side a b c d
-        foreach layer [list $diff locali metal1] {
-            rect $layer $a $b $c $d
-        }
-        if {$c - $a > $d - $b} {
-            set strip [list [expr {$a + $end}] [expr {$b + $inset}] [expr {$c - $end}] [expr {$d - $inset}]]
-        } else {
-            set strip [list [expr {$a + $inset}] [expr {$b + $end}] [expr {$c - $inset}] [expr {$d - $end}]]
-        }
-        rect $contact {*}$strip
-        rect viali    {*}$strip
-    }
-}
-
-# Straight high-resistance poly strip with its lower left corner at x y, as
-# the kit's generator draws one, for the 1 um width that it has no cell for
-proc poly_strip {x y width length} {
-    set pad $::contact_length
-    set top [expr {$y + 2 * $pad + $length - 0.16}]
-    rect xpolycontact $x $y [expr {$x + $width}] [expr {$y + $pad}]
-    rect ppolyres     $x [expr {$y + $pad}] [expr {$x + $width}] [expr {$top - $pad}]
-    rect xpolycontact $x [expr {$top - $pad}] [expr {$x + $width}] $top
-    foreach base [list $y [expr {$top - $pad}]] {
-        rect viali  [expr {$x + 0.08}] [expr {$base + 0.09}] [expr {$x + $width - 0.08}] [expr {$base + $pad - 0.085}]
-        rect metal1 [expr {$x + 0.05}] [expr {$base + 0.03}] [expr {$x + $width - 0.05}] [expr {$base + $pad - 0.025}]
-    }
-    return $top
 }
 
 # ----------------------------------------------------------------------------
@@ -360,7 +304,7 @@ set nmos_end [draw_row $nmos_groups n]
 # N-well ring round the PMOS row
 set well_x1        [expr {$row_x - $device_gap - $ring_width}]
 set well_x2        [expr {$pmos_end + $device_gap + $ring_width}]
-ring nsd nsc $well_x1 $well_bottom $well_x2 $well_top
+tap_ring nsd nsc $well_x1 $well_bottom $well_x2 $well_top $ring_width
 rect nwell [expr {$well_x1 - $well_margin}] [expr {$well_bottom - $well_margin}] \
     [expr {$well_x2 + $well_margin}] [expr {$well_top + $well_margin}]
 
@@ -418,7 +362,7 @@ foreach {net length} [list VSS $rc1_length core_r $rc1_length vcas_r $rk1_length
 }
 
 set block_width    [expr {$core_x + 4 * $core_pitch - $strip_gap + 1.0 + $ring_width}]
-ring psd psc 0 0 $block_width $block_height
+tap_ring psd psc 0 0 $block_width $block_height $ring_width
 
 # ----------------------------------------------------------------------------
 # Rails, connectors and tracks
@@ -436,8 +380,8 @@ foreach net $upper_tracks {
     }
     set upper [dict get $tracks upper $net]
     set lower [dict get $tracks lower $net]
-    via23 $x $upper
-    via23 $x $lower
+    via23 $x $upper $track_half $track_half
+    via23 $x $lower $track_half $track_half
     stub $x $upper $lower
     dict lappend reach upper,$net $x
     dict lappend reach lower,$net $x
@@ -457,11 +401,6 @@ dict for {key xs} $reach {
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-}
 
 pin VDD metal2 $well_x1 [expr {$well_top - $ring_width}] [expr {$well_x1 + 1.0}] $well_top
 pin VSS metal2 0 0 1.0 $ring_width

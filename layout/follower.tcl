@@ -2,6 +2,8 @@
 # follower.tcl    Follower and sink from the kit's generators
 # ============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Device sizes, as in the schematic (W is the total width)
 set follower_w     40
 set follower_nf    8
@@ -25,66 +27,29 @@ set pad_reach      0.145
 set gate_overhang  0.13
 
 # ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
-
-proc snap_um {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc set_box {x1 y1 x2 y2} {
-    box [snap_um $x1]um [snap_um $y1]um [snap_um $x2]um [snap_um $y2]um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    sky130::via1_draw
-}
-
-proc port_label {name layer order x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $order
-}
-
-# Place a generated device with its lower left corner at x y
-proc place {device name x y args} {
-    set_box $x $y $x $y
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set bounds [box values]
-    select clear
-    return [lmap value $bounds {magic::i2u $value}]
-}
-
-# ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
 
+units microns
+snap internal
 drc off
 load follower
-snap internal
 
 set follower_finger [expr {$follower_w / double($follower_nf)}]
 set sink_finger     [expr {$sink_w / double($sink_nf)}]
 set sink_total      [expr {$sink_nf + 2}]
 
 # Gate pads of the short follower alternate between top and bottom.
-set m1 [place sky130_fd_pr__nfet_01v8_lvt xm1 0 0 \
+set m1 [place_corner xm1 0 0 sky130_fd_pr__nfet_01v8_lvt \
         w $follower_finger l $follower_l nf $follower_nf guard 0]
 lassign $m1 m1_x1 m1_y1 m1_x2 m1_y2
 set center [expr {($m1_y1 + $m1_y2) / 2.0}]
 
 # Sink with one dummy finger at each end, gate pads at the bottom
-set m2 [place sky130_fd_pr__nfet_01v8 xm2 [expr {$m1_x2 + $device_gap}] 0 \
+set m2 [place_corner xm2 [expr {$m1_x2 + $device_gap}] 0 sky130_fd_pr__nfet_01v8 \
         w $sink_finger l $sink_l nf $sink_total guard 0 topc 0 botc 1]
 lassign $m2 m2_x1 m2_y1 m2_x2 m2_y2
-set shift [snap_um [expr {$center + $sink_finger / 2.0 + $gate_overhang - $m2_y2}]]
+set shift [grid [expr {$center + $sink_finger / 2.0 + $gate_overhang - $m2_y2}]]
 select cell xm2
 move n ${shift}um
 select clear
@@ -113,7 +78,7 @@ set lower_y1  [expr {$center - $half + 0.05}]
 set lower_y2  [expr {$center - $band_gap / 2.0}]
 
 proc band_via {x y1 y2} {
-    via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    via via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
 }
 
 # Follower: drains to VDD on even strips, sources to OUT on odd strips
@@ -180,30 +145,11 @@ set ring_x2   [expr {$m2_x2 + $ring_space}]
 set ring_y1   [expr {min($in_y1, $vbn_y1) - $ring_space}]
 set ring_y2   [expr {max($in_y2, $m2_y2) + $ring_space}]
 
-# Contacts stop short of the corners, where the sides overlap.
-proc ring_side {x1 y1 x2 y2} {
-    foreach layer {psd li m1} {
-        rect $layer $x1 $y1 $x2 $y2
-    }
-    set inset [expr {($::ring_width - 0.17) / 2.0}]
-    set end   [expr {$::ring_width + 0.2}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        set box [list [expr {$x1 + $end}] [expr {$y1 + $inset}] [expr {$x2 - $end}] [expr {$y2 - $inset}]]
-    } else {
-        set box [list [expr {$x1 + $inset}] [expr {$y1 + $end}] [expr {$x2 - $inset}] [expr {$y2 - $end}]]
-    }
-    rect psc  {*}$box
-    rect mcon {*}$box
-}
-
 set outer_x1  [expr {$ring_x1 - $ring_width}]
 set outer_x2  [expr {$ring_x2 + $ring_width}]
 set outer_y1  [expr {$ring_y1 - $ring_width}]
 set outer_y2  [expr {$ring_y2 + $ring_width}]
-ring_side $outer_x1 $outer_y1 $outer_x2 $ring_y1
-ring_side $outer_x1 $ring_y2  $outer_x2 $outer_y2
-ring_side $outer_x1 $outer_y1 $ring_x1  $outer_y2
-ring_side $ring_x2  $outer_y1 $outer_x2 $outer_y2
+tap_ring psd psc $outer_x1 $outer_y1 $outer_x2 $outer_y2 $ring_width
 
 # Dummy gates. A dummy at a VSS end goes down to the ring. With an odd
 # finger count one end is OUT, and that dummy's gate is tied to OUT, because
@@ -222,16 +168,16 @@ foreach {k outer} [list 0 0 [expr {$sink_total - 1}] $last] {
 
 # VSS band out to the ring
 rect m2 $m2_left $lower_y1 $outer_x2 $lower_y2
-via1 [expr {$ring_x2 + 0.07}] [expr {$lower_y1 + 0.05}] [expr {$outer_x2 - 0.07}] [expr {$lower_y2 - 0.05}]
+via via1 [expr {$ring_x2 + 0.07}] [expr {$lower_y1 + 0.05}] [expr {$outer_x2 - 0.07}] [expr {$lower_y2 - 0.05}]
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-port_label VDD m2 1 $m1_left $lower_y1 $m1_right $lower_y2
-port_label VSS m2 2 $ring_x2 $lower_y1 $outer_x2 $lower_y2
-port_label IN  m1 3 $in_x1 [expr {$pad_high - $metal_half}] $in_x2 $in_y2
-port_label OUT m2 4 $m1_left $upper_y1 $m2_right $upper_y2
-port_label VBN m1 5 $vbn_x1 $vbn_y1 $vbn_x2 [expr {$pad_sink + $metal_half}]
+pin VDD m2 $m1_left $lower_y1 $m1_right $lower_y2 1
+pin VSS m2 $ring_x2 $lower_y1 $outer_x2 $lower_y2 2
+pin IN  m1 $in_x1 [expr {$pad_high - $metal_half}] $in_x2 $in_y2 3
+pin OUT m2 $m1_left $upper_y1 $m2_right $upper_y2 4
+pin VBN m1 $vbn_x1 $vbn_y1 $vbn_x2 [expr {$pad_sink + $metal_half}] 5
 
 gds write build/layout/follower.gds

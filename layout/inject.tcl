@@ -2,6 +2,8 @@
 # inject.tcl    Layout of the test-pulse injector
 # ============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ----------------------------------------------------------------------------
 # Sizes, as in the schematic (um)
 # ----------------------------------------------------------------------------
@@ -75,110 +77,21 @@ set inject_top_y   1.505
 set column_half    0.13
 set band_gap       0.2
 set tap_width      0.17
-set tap_corner     0.48
 set well_margin    0.18
 
 # ----------------------------------------------------------------------------
-# Drawing helpers
+# Drops and pads
 # ----------------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# Vias with the metal enclosures of the kit's via procs, which read the
-# box in internal units and so can't run under "units microns"
-set via_metals {
-    via1 {metal2 0 0.05 metal1 0.05 0}
-    via2 {metal2 0 0.05 metal3 0.05 0.025}
-    via3 {metal4 0.005 0.005 metal3 0.05 0}
-}
-
-# A via on a narrow device column takes both enclosures along the column.
-proc via {layer x1 y1 x2 y2 {along_column 0}} {
-    rect $layer $x1 $y1 $x2 $y2
-    foreach {metal dx dy} [dict get $::via_metals $layer] {
-        if {$along_column} {
-            set dy [expr {max($dx, $dy)}]
-            set dx 0
-        }
-        rect $metal [expr {min($x1, $x2) - $dx}] [expr {min($y1, $y2) - $dy}] \
-            [expr {max($x1, $x2) + $dx}] [expr {max($y1, $y2) + $dy}]
-    }
-}
-
-proc cut {layer x y half {along_column 0}} {
-    via $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $along_column
-}
-
-# Kit device from Magic's own generator, centered on x y
-proc place {name x y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-    select clear
-}
-
-# Tap ring with contact strips on its sides, as in the TIA
-proc ring {diff cont x1 y1 x2 y2 {metal {}}} {
-    set t $::tap_width
-    set c $::tap_corner
-    set sides [dict create \
-        bottom [list [expr {$x1 + $c}] $y1              [expr {$x2 - $c}] [expr {$y1 + $t}]] \
-        top    [list [expr {$x1 + $c}] [expr {$y2 - $t}] [expr {$x2 - $c}] $y2] \
-        left   [list $x1              [expr {$y1 + $c}] [expr {$x1 + $t}] [expr {$y2 - $c}]] \
-        right  [list [expr {$x2 - $t}] [expr {$y1 + $c}] $x2              [expr {$y2 - $c}]]]
-    foreach layer [list $diff locali] {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + $t}]
-        rect $layer $x1 [expr {$y2 - $t}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + $t}] $y2
-        rect $layer [expr {$x2 - $t}] $y1 $x2 $y2
-    }
-    dict for {side r} $sides {
-        rect $cont {*}$r
-        if {$side in $metal} {
-            rect viali {*}$r
-            lassign $r sx1 sy1 sx2 sy2
-            rect metal1 [expr {$sx1 - 0.06}] [expr {$sy1 - 0.06}] [expr {$sx2 + 0.06}] [expr {$sy2 + 0.06}]
-        }
-    }
-}
-
-# Substrate ring side of full width, in diffusion, local interconnect and
-# first metal. Contacts stop short of the corners, where the sides overlap.
-proc ring_side {x1 y1 x2 y2} {
-    foreach layer {psd locali metal1} {
-        rect $layer $x1 $y1 $x2 $y2
-    }
-    set inset [expr {($::ring_width - 0.17) / 2.0}]
-    set end   [expr {$::ring_width + 0.2}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        set r [list [expr {$x1 + $end}] [expr {$y1 + $inset}] [expr {$x2 - $end}] [expr {$y2 - $inset}]]
-    } else {
-        set r [list [expr {$x1 + $inset}] [expr {$y1 + $end}] [expr {$x2 - $inset}] [expr {$y2 - $end}]]
-    }
-    rect psc  {*}$r
-    rect viali {*}$r
-}
 
 # Via1 with a vertical second-metal line from y1 to y2
 proc drop {x y1 y2} {
-    cut via1 $x $y1 $::column_half 1
+    cut via1 $x $y1 $::column_half [along via1]
     rect metal2 [expr {$x - $::column_half}] [expr {$y1 - $::column_half}] [expr {$x + $::column_half}] $y2
 }
 
 # Unused gate pad, widened to the least first-metal area
 proc spare_pad {x y} {
     rect metal1 [expr {$x - 0.19}] [expr {$y - 0.115}] [expr {$x + 0.19}] [expr {$y + 0.115}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-    label $name c $layer
 }
 
 units microns
@@ -318,8 +231,8 @@ rect metal1 $cal_x1 [expr {$cal_y - 0.15}] $inv1_x [expr {$cal_y + 0.15}]
 set drain1_x [expr {$inv1_x + $nmos_column}]
 set n_via_y  [expr {$nmos_top - 0.5}]
 set p_via_y  [expr {$pmos_top - 0.5}]
-cut via1 $drain1_x $n_via_y $column_half 1
-cut via1 [expr {$inv1_x + $pmos_column}] $p_via_y $column_half 1
+cut via1 $drain1_x $n_via_y $column_half [along via1]
+cut via1 [expr {$inv1_x + $pmos_column}] $p_via_y $column_half [along via1]
 rect metal2 [expr {$drain1_x - $column_half}] [expr {$p_via_y - $column_half}] \
     [expr {$inv1_x + $pmos_column + $column_half}] [expr {$n_via_y + $column_half}]
 set jog_x [expr {$inv2_x - 0.35}]
@@ -330,8 +243,8 @@ rect metal1 [expr {$jog_x - 0.13}] [expr {$gap_y - 0.13}] [expr {$inv2_x + $pad_
 # PULL, second drains up to the bottom pad row of the pull-down
 set drain2_x [expr {$inv2_x + $nmos_column}]
 set pull_via [expr {$pad_bottom - 0.25}]
-cut via1 $drain2_x $n_via_y $column_half 1
-cut via1 [expr {$inv2_x + $pmos_column}] $p_via_y $column_half 1
+cut via1 $drain2_x $n_via_y $column_half [along via1]
+cut via1 [expr {$inv2_x + $pmos_column}] $p_via_y $column_half [along via1]
 rect metal2 [expr {$drain2_x - $column_half}] [expr {$p_via_y - $column_half}] \
     [expr {$inv2_x + $pmos_column + $column_half}] [expr {$n_via_y + $column_half}]
 rect metal2 [expr {$drain2_x - $column_half}] $n_via_y [expr {$drain2_x + $column_half}] [expr {$pull_via + 0.13}]
@@ -347,7 +260,7 @@ foreach x [list $inv1_x $inv2_x] {
 # N-well with its n+ ring, VDD rail on its bottom side
 # ----------------------------------------------------------------------------
 
-ring nsd nsc $nring_x1 $nring_y1 $nring_x2 $nring_y2 {bottom}
+ring nsd nsc $nring_x1 $nring_y1 $nring_x2 $nring_y2 {bottom} 0.06
 rect nwell [expr {$nring_x1 - $well_margin}] [expr {$nring_y1 - $well_margin}] \
     [expr {$nring_x2 + $well_margin}] [expr {$nring_y2 + $well_margin}]
 
@@ -355,7 +268,7 @@ set vdd_y [expr {$nring_y1 + $tap_width / 2.0}]
 set source1_x [expr {$inv1_x - $pmos_column}]
 set source2_x [expr {$inv2_x - $pmos_column}]
 foreach x [list $source1_x $source2_x] width [list $p1_width $p2_width] {
-    cut via1 $x [expr {$pmos_top - $width + 0.5}] $column_half 1
+    cut via1 $x [expr {$pmos_top - $width + 0.5}] $column_half [along via1]
     rect metal2 [expr {$x - $column_half}] [expr {$vdd_y - 0.2}] [expr {$x + $column_half}] [expr {$pmos_top - $width + 0.63}]
     cut via1 $x $vdd_y $column_half
 }
@@ -365,10 +278,7 @@ rect metal2 [expr {$source1_x - 0.4}] [expr {$vdd_y - 0.2}] [expr {$source2_x + 
 # Substrate ring round the block
 # ----------------------------------------------------------------------------
 
-ring_side 0 0 $block_x2 $ring_width
-ring_side 0 [expr {$block_y2 - $ring_width}] $block_x2 $block_y2
-ring_side 0 0 $ring_width $block_y2
-ring_side $ring_inner 0 $block_x2 $block_y2
+tap_ring psd psc 0 0 $block_x2 $block_y2 $ring_width
 
 # ----------------------------------------------------------------------------
 # Ports, and INJ for probes

@@ -2,6 +2,8 @@
 # tia.tcl    Layout of the shunt-feedback TIA
 # ============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ----------------------------------------------------------------------------
 # Sizes (um)
 # ----------------------------------------------------------------------------
@@ -91,57 +93,8 @@ set well_margin    0.18
 set ring_gap       0.3
 
 # ----------------------------------------------------------------------------
-# Drawing helpers
+# Device columns
 # ----------------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Tap ring with contact strips on its sides and bare corners, as the kit's
-# generator draws it. Sides listed in metal get first metal over their contacts.
-proc ring {diff cont x1 y1 x2 y2 {metal {}}} {
-    set t $::tap_width
-    set c $::tap_corner
-    set sides [dict create \
-        bottom [list [expr {$x1 + $c}] $y1              [expr {$x2 - $c}] [expr {$y1 + $t}]] \
-        top    [list [expr {$x1 + $c}] [expr {$y2 - $t}] [expr {$x2 - $c}] $y2] \
-        left   [list $x1              [expr {$y1 + $c}] [expr {$x1 + $t}] [expr {$y2 - $c}]] \
-        right  [list [expr {$x2 - $t}] [expr {$y1 + $c}] $x2              [expr {$y2 - $c}]]]
-    foreach layer [list $diff locali] {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + $t}]
-        rect $layer $x1 [expr {$y2 - $t}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + $t}] $y2
-        rect $layer [expr {$x2 - $t}] $y1 $x2 $y2
-    }
-    dict for {side r} $sides {
-        rect $cont {*}$r
-    }
-    foreach side $metal {
-        strap {*}[dict get $sides $side]
-    }
-}
-
-# Local interconnect contacts and first metal along a contact strip
-proc strap {x1 y1 x2 y2} {
-    rect viali $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
-    } else {
-        rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
-    }
-}
-
-# Kit device from Magic's own generator, centered on x y
-proc place {name x y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-    select clear
-}
 
 # Via stack and second metal along one diffusion column, out to y_end
 proc column {x y_device half y_end} {
@@ -161,11 +114,6 @@ proc finger_column {x y_device y_end} {
         set offset [expr {-$offset}]
     }
     column $x [expr {$y_device + $offset}] $half $y_end
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 units microns

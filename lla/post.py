@@ -57,6 +57,39 @@ def hit(folder, vdd):
         show("tot_error_ns", tot_error * 1e9)
 
 
+# The drawn channel's bench: its pulse charge and how far the threshold stands over the FOUT
+# baseline that the deck read at the operating point
+DRAWN_CHARGE     = 8e-15
+DRAWN_OFFSET     = 20e-3
+DRAWN_TOLERANCE  = 0.05
+
+
+def drawn_hit(folder, vdd):
+    table = read_table(folder / "drawn_hit.txt")
+    time, out, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
+    threshold_line, sensor = column(table, "vth_in"), column(table, "sensor")
+    start = one_pulse(time, sensor, "the drawn hit bench")
+
+    # A pulse of another charge, or a threshold not set from FOUT (a probe of the wrong
+    # node), would judge some other bench.
+    charge = pulse_charges(time, sensor, [start])[0]
+    if abs(charge - DRAWN_CHARGE) > DRAWN_TOLERANCE * DRAWN_CHARGE:
+        raise MeasureError(f"the drawn hit bench's pulse holds {charge * 1e15:.3g} fC, not {DRAWN_CHARGE * 1e15:.3g}")
+    baseline = value_at(time, fout, start)
+    threshold = value_at(time, threshold_line, start)
+    if abs(threshold - baseline - DRAWN_OFFSET) > DRAWN_OFFSET / 2:
+        raise MeasureError(f"VTH stands {(threshold - baseline) * 1e3:.3g} mV over FOUT, "
+                           f"not about {DRAWN_OFFSET * 1e3:.3g}")
+
+    correct, arrival = rules.hit_correct(time, out, start, level_of(vdd))
+    _, pulse = window(time, fout, start, start + rules.RELEASE)
+    show("correct", int(correct))
+    show("peak_mv", (pulse.max() - baseline) * 1e3)
+    show("overdrive_mv", (pulse.max() - threshold) * 1e3)
+    if arrival is not None:
+        show("arrival_ns", arrival * 1e9)
+
+
 def jitter(folder, vdd):
     noise = read_table(folder / "noise.txt")
     rms = rules.integrated_noise(column(noise, "frequency").real, np.abs(column(noise, "fout_density")))
@@ -326,7 +359,7 @@ def noise_share(folder, vdd):
         show(f"{block}_share_pct", share)
 
 
-BENCHES = {"arm": arm, "hit": hit, "jitter": jitter, "loop": loop_bench, "startup": startup,
+BENCHES = {"arm": arm, "hit": hit, "drawn_hit": drawn_hit, "jitter": jitter, "loop": loop_bench, "startup": startup,
            "offset": offset, "linearity": linearity, "mode": mode, "powerdown": powerdown, "walk": walk, "noise": noise_share}
 
 

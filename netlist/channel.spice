@@ -20,19 +20,6 @@ xfollower VDD VSS TOUT FOUT VBN                               follower
 xdisc     VDD VSS FOUT VTH VBP FAST ARM HIT                   disc
 xinject   VDD VSS IN CAL VCAL                                 inject
 
-* wire estimates between blocks
-cw_tout     TOUT     VSS 5f
-cw_fout     FOUT     VSS 10f
-cw_vbp_tia  VBP_TIA  VSS 20f
-cw_vbp_tia4 VBP_TIA4 VSS 20f
-cw_vcas     VCAS     VSS 15f
-cw_vbn      VBN      VSS 20f
-cw_vbp      VBP      VSS 15f
-cw_sleep    SLEEP    VSS 20f
-cw_arm      ARM      VSS 10f
-cw_fast     FAST     VSS 10f
-cw_vth      VTH      VSS 10f
-cw_hit      HIT      VSS 5f
-cw_cal      CAL      VSS 10f
-cw_vcal     VCAL     VSS 10f
+* The wire estimates that stood here are gone. The channel drawn whole is
+* extracted with its real wires, and LVS refuses ideal capacitors.
 .ends channel_open
