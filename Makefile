@@ -16,7 +16,7 @@ BLOCKS   := tia follower bias wake disc inject
 LAYOUTS  := $(BLOCKS) channel
 GDS      := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout layout-plots test typical power-corners offset-300 testpulse-20 calibration crossings model-sweep plots datasheet clean
+.PHONY: all netlists layout layout-plots test typical drawn-record power-corners offset-300 testpulse-20 calibration crossings model-sweep plots datasheet clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := hit jitter power standby wake front model offset loop startup powerdown mode arm noise walk headroom linearity testpulse
@@ -52,6 +52,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 build/layout/channel.gds: $(BLOCKS:%=build/layout/%.gds)
 build/layout/channel.lef: build/layout/channel.gds
 
+# The jitter and walk decks for the channel drawn whole, whose extraction is flat: its inner
+# nets are probed as xopen_NET, not xopen.NET
+DRAWN_DECKS := build/drawn/jitter.sp build/drawn/walk.sp
+
+build/drawn/%.sp: benches/%.sp
+	@mkdir -p build/drawn
+	sed -e 's/xdut\.xopen\./xdut.xopen_/g' -e 's|^\.include fixture\.spice|.include benches/fixture.spice|' $< > $@
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
@@ -61,7 +69,7 @@ build/layout/channel.lef: build/layout/channel.gds
 # and their logs are printed after it; any one that fails fails the target.
 BLOCK_CONFIGS := $(filter-out signoff/channel.toml,$(CONFIGS))
 
-test: netlists layout
+test: netlists layout $(DRAWN_DECKS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build/logs
@@ -126,6 +134,12 @@ model-sweep: netlists layout
 	    --out build/model-points || true
 	signoff sim signoff/channel.toml walk --corner $(SIGNOFF_CORNERS) --out build/model-walk || true
 	$(PYTHON) -m lla.model_sweep build/model-sweep build/model-points build/model-walk doc/model_sweep.rst
+
+# Jitter and walk of the channel drawn whole, every corner and mode, recorded in the README
+# beside the figures of the blocks extracted one by one
+drawn-record: netlists layout $(DRAWN_DECKS)
+	signoff sim signoff/channel_drawn.toml drawn_jitter drawn_walk --corner $(SIGNOFF_CORNERS) --at speed=0,1 \
+	    --out build/drawn-record
 
 # Datasheet curves, committed in doc/plots. Rows missed at tt are printed above; the curves are
 # drawn from the same runs.

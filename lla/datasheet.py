@@ -11,6 +11,7 @@ list-table row per row of the configuration, in its order. Nothing is judged her
 
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -127,6 +128,69 @@ def rows(config):
     return out
 
 
+def figures_of(log):
+    """The 'name = number' lines of a post's log."""
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{log}: {match[2]!r} is not a number") from None
+    return found
+
+
+def crossings(folder, vth_over_baseline=20e-3):
+    """Rice's rate of noise crossings at each corner and mode's own 3-sigma threshold.
+
+    The threshold is VTH's 20 mV over the baseline less the mean and three sigma of the offset
+    rows; the FOUT noise and its zero-crossing rate are the jitter bench's. Rows of (corner,
+    mode, mean mV, sigma mV, threshold mV, noise uV, zero rate GHz, rate Hz).
+    """
+    values_path = folder / "values.csv"
+    if not values_path.is_file():
+        raise MeasureError(f"{values_path} is missing")
+    with open(values_path) as handle:
+        values = list(csv.DictReader(handle))
+    statistics = {}
+    for row in values:
+        if row["row"] in ("offset_mean", "offset_sigma"):
+            where = re.match(r"(\w+) speed=(\d)", row["where"])
+            if not where:
+                raise MeasureError(f"{values_path}: unreadable place {row['where']!r}")
+            statistics.setdefault((where[1], int(where[2])), {})[row["row"]] = float(row["value"]) * 1e-3
+    if not statistics:
+        raise MeasureError(f"{values_path} holds no offset rows")
+    table = []
+    for (corner, speed), found in sorted(statistics.items()):
+        if len(found) != 2:
+            raise MeasureError(f"{values_path} lacks the mean or the sigma at {corner} speed={speed}")
+        noise = figures_of(folder / "jitter" / f"{corner}_speed_{speed}" / "post.log")
+        if "noise_uv" not in noise or "zero_rate_ghz" not in noise:
+            raise MeasureError(f"the jitter run at {corner} speed={speed} printed no noise or zero-crossing rate")
+        sigma_noise, zero_rate = noise["noise_uv"] * 1e-6, noise["zero_rate_ghz"] * 1e9
+        threshold = vth_over_baseline - found["offset_mean"] - 3 * found["offset_sigma"]
+        rate = zero_rate * math.exp(-threshold ** 2 / (2 * sigma_noise ** 2)) if threshold > 0 else zero_rate
+        table.append((corner, "fast" if speed else "slow", found["offset_mean"] * 1e3, found["offset_sigma"] * 1e3,
+                      threshold * 1e3, sigma_noise * 1e6, zero_rate * 1e-9, rate))
+    return table
+
+
+def crossings_lines(folder):
+    lines = ["Noise crossings at each corner and mode's own 3-sigma threshold (VTH 20 mV over the baseline, less the "
+             "mean and three sigma of its offset samples), by Rice's formula on the jitter bench's FOUT density, "
+             f"from the same run ({folder}):", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Mode", "     - Mean offset (mV)", "     - Sigma (mV)", "     - Threshold (mV)",
+             "     - FOUT noise (uV)", "     - Zero crossings (GHz)", "     - Rate (Hz)"]
+    for corner, mode, mean, sigma, threshold, noise, zero_rate, rate in crossings(folder):
+        cells = [mode, f"{mean:.2f}", f"{sigma:.2f}", f"{threshold:.2f}", f"{noise:.0f}", f"{zero_rate:.2f}", f"{rate:.3g}"]
+        lines += [f"   * - {corner}"] + [f"     - {cell}" for cell in cells]
+    return lines + [""]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 2:
@@ -144,6 +208,8 @@ def main(argv=None):
                 lines.append(f"   * - {row[0]}")
                 lines += [f"     - {cell}" for cell in row[1:]]
             lines.append("")
+            if any(spec["name"] == "offset_mean" for spec in rows_of(config)):
+                lines += crossings_lines(Path("build/signoff") / Path(config).stem / "spec")
     except MeasureError as error:
         print(f"Error: datasheet: {error}", file=sys.stderr)
         return 1

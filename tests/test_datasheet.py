@@ -2,6 +2,7 @@
 # test_datasheet.py    Electrical characteristics read from a run's tables
 # ============================================================================
 
+import numpy as np
 import pytest
 
 from lla import datasheet
@@ -72,3 +73,36 @@ def test_the_model_benches_name_the_model_as_source(tmp_path, figure, model):
     source = datasheet.source_for({"figure": figure}, tmp_path / "block.toml")
     assert (source == datasheet.MODEL_SOURCE) == model
     assert model or source == "every block extracted"
+
+
+def crossing_run(folder, mean="1.0", sigma="4.0", noise="500", zero_rate="2.0"):
+    spec = folder / "spec"
+    (spec / "jitter" / "ff_hot_speed_1").mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     f'offset_mean,"ff_hot speed=1, mean of 30 samples",{mean},mV,schematic\n'
+                                     f'offset_sigma,"ff_hot speed=1, sigma of 30 samples",{sigma},mV,schematic\n')
+    (spec / "jitter" / "ff_hot_speed_1" / "post.log").write_text(f"noise_uv = {noise}\nzero_rate_ghz = {zero_rate}\n")
+    return spec
+
+
+def test_the_crossing_rate_is_taken_at_the_mean_less_three_sigma(tmp_path):
+    spec = crossing_run(tmp_path)
+    [(corner, mode, mean, sigma, threshold, noise, zero_rate, rate)] = datasheet.crossings(spec)
+    assert (corner, mode) == ("ff_hot", "fast")
+    assert threshold == pytest.approx(20 - 1 - 12)
+    assert rate == pytest.approx(2e9 * np.exp(-(7e-3) ** 2 / (2 * (500e-6) ** 2)))
+    higher, = datasheet.crossings(crossing_run(tmp_path / "worse", mean="3.0"))
+    assert higher[4] == pytest.approx(5) and higher[7] > rate
+
+
+def test_a_crossing_table_without_its_noise_or_offsets_fails(tmp_path):
+    spec = crossing_run(tmp_path)
+    (spec / "jitter" / "ff_hot_speed_1" / "post.log").write_text("noise_uv = 500\n")
+    with pytest.raises(MeasureError):
+        datasheet.crossings(spec)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(MeasureError):
+        datasheet.crossings(spec)
+    (spec / "values.csv").unlink()
+    with pytest.raises(MeasureError):
+        datasheet.crossings(spec)
