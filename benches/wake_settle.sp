@@ -1,13 +1,14 @@
-wake_settle: SETTLE length, EN rising to ARM rising, outputs on their next stages
+wake_settle: SETTLE length and supply trip, outputs on their next stages
 * ============================================================================
-* wake_settle.sp    SETTLE length of the wake block
+* wake_settle.sp    SETTLE length and supply trip of the wake block
 * ============================================================================
 
-.param speed=1 en_at=20n
+.param speed=1 en_at=20n en_start=0 supply_start={vdd} ramp=100u
 
-vdda   vdda        0 {vdd}
-vddb   vddb        0 {vdd}
-ven    en_drive    0 PWL(0 0 {en_at} 0 {en_at+100p} {vdd})
+* Supplies held, or ramped up over the time ramp and down again
+vdda   vdda        0 PWL(0 {supply_start} {ramp} {vdd} {2*ramp} {supply_start})
+vddb   vddb        0 PWL(0 {supply_start} {ramp} {vdd} {2*ramp} {supply_start})
+ven    en_drive    0 PWL(0 {en_start} {en_at} {en_start} {en_at+100p} {vdd})
 vspeed speed_drive 0 {speed*vdd}
 
 * EN and SPEED through kit buffers
@@ -30,11 +31,29 @@ xfast_p  vdda fast  vdda vdda sky130_fd_pr__pfet_01v8 W=4  L=0.5 nf=1 ad=1.16 as
 .control
 save v(en) v(arm) v(vdda)
 
-* No step grid is needed. A 20 ps maximum step moves the figure by 0.03 ns.
+* SETTLE: EN rises at full supply. No step grid is needed. A 20 ps maximum
+* step moves the figure by 0.03 ns.
 tran 0.1n 300n
 let half = mean(v(vdda)) / 2
+let supply_top = mean(v(vdda))
+let from_time = 100e-6 * 0.6 / supply_top
+set from_value = $&from_time
 meas tran settle trig v(en) val=$&half rise=1 targ v(arm) val=$&half rise=1
 let settle_ns = settle * 1e9
 print settle_ns
+
+* Supply trip: EN follows the supply up over 100 us and down again. ARM is
+* judged against half the supply from 0.6 V up, where the kit buffer drives EN.
+alterparam supply_start = 0
+alterparam en_start = $&supply_top
+reset
+tran 20n 200u
+let half_supply = v(vdda) / 2
+meas tran arm_up when v(arm)=half_supply rise=1 from=$from_value
+meas tran arm_down when v(arm)=half_supply fall=last
+meas tran trip_rise_v find v(vdda) at=arm_up
+meas tran trip_fall_v find v(vdda) at=arm_down
+let hysteresis_mv = (trip_rise_v - trip_fall_v) * 1e3
+print trip_rise_v trip_fall_v hysteresis_mv
 .endc
 .end

@@ -36,7 +36,15 @@ set pmos_row {
     {MP_A3  3 0.25 AP2     SETTLE  ARM_RAW}
     {MP_ST  1 0.25 ST_TOP  ARM_RAW VDD}
     {MP_AO  3 0.25 AO1     ARM_N   VDD}
-    {MP_AE  3 0.25 AO1     EN_B    ARM}
+    {MP_AE  3 0.25 AO1     EN_B    AO2}
+    {MP_AL  3 0.25 AO2     LOW     ARM}
+    {MP_LO  1 0.25 LOW     GOOD    VDD}
+    {MP_DS  3 0.25 GOOD    DET     VDD}
+    -
+    -
+    -
+    -
+    -
 }
 
 set nmos_row {
@@ -67,6 +75,14 @@ set nmos_row {
     {MN_ST   1    0.15 VSS     ARM_RAW ARM_N}
     {MN_AO   1    0.15 VSS     ARM_N   ARM}
     {MN_AE   1    0.15 VSS     EN_B    ARM}
+    {MN_AL   1    0.15 VSS     LOW     ARM}
+    {MN_LO   0.5  0.15 LOW     GOOD    VSS}
+    {MN_DM   0.42 1    GOOD    DET     VSS}
+    {MN_DD1  3    0.5  DSRC    DET     DET}
+    {MN_DD2  3    0.5  DET     DET     DSRC}
+    {MN_DEN  1    0.15 DSRC    EN_I    VSS}
+    {MN_DH   0.42 1    VSS     DET     HYS}
+    {MN_DHS  0.42 0.15 HYS     LOW     GOOD}
 }
 
 # Empty slot that ties the VDD and VSS tracks to the rails
@@ -80,6 +96,8 @@ set r_set_strips   16
 set r_set_length   10
 set r_dly_strips   4
 set r_dly_length   12.5
+set r_det_strips   32
+set r_det_length   13.75
 set c_set_side     16
 set c_dly_side     7
 set c_st_side      7
@@ -94,16 +112,17 @@ set c_st_side      7
 set tracks {
     {XP1 XP2 CHG}
     {SP AP1 AP2 ST_TOP}
-    {VSS AO1}
+    {VSS AO1 AO2 DET}
     {EN_B}
-    {EN EN_I SPEED_B FAST RAMP}
+    {EN SPEED_B FAST RAMP}
+    {EN_I}
     {SLEEP SPEED SPEED_I SCH SETTLE ARM_N}
     {DLY_DRV}
-    {DLY SCH_B ARM_RAW ARM}
+    {DLY SCH_B ARM_RAW ARM HYS}
     {DLY_RC}
-    {DLY_B}
-    {KICK}
-    {XN2 SN}
+    {DLY_B LOW}
+    {KICK GOOD}
+    {XN2 SN DSRC}
     {XN1 VDD}
 }
 
@@ -117,13 +136,13 @@ set pin_offset     0.85
 set nmos_y         3.6
 set channel_y      6.3
 set track_pitch    0.65
-set nring_y1       15.0
-set pmos_y         17.6
-set vdd_y1         19.8
-set vdd_y2         20.6
+set nring_y1       15.65
+set pmos_y         18.25
+set vdd_y1         20.45
+set vdd_y2         21.25
 set vss_y2         0.8
 set nring_x1       0.8
-set res_x          66.0
+set res_offset     3.7
 set res_y          1.2
 set res_gap        1.6
 set via_gap        1.0
@@ -336,7 +355,8 @@ proc draw_resistor {name x strips length first last} {
     return [expr {$x + ($strips - 1) * $::strip_pitch}]
 }
 
-set x $res_x
+set x [expr {$last_x + $res_offset}]
+set x [expr {[draw_resistor xr_det $x $r_det_strips $r_det_length DET     VDD]    + $res_gap}]
 set x [expr {[draw_resistor xr_st  $x $r_st_strips  $r_st_length  ST_TOP  ARM_N]  + $res_gap}]
 set x [expr {[draw_resistor xr_set $x $r_set_strips $r_set_length CHG     RAMP]   + $res_gap}]
 set x [expr {[draw_resistor xr_dly $x $r_dly_strips $r_dly_length DLY_DRV DLY_RC] + $res_gap}]

@@ -120,20 +120,36 @@ def loop_bench(folder, vdd):
     show("phase_margin_deg", margin)
 
 
-def startup(folder, vdd):
-    table = read_table(folder / "startup.txt")
+STARTUP_RAMPS = {"100us": "startup.txt", "10us": "startup_10us.txt"}
+
+
+def startup_ramp(folder, name, vdd):
+    """Hits and supply currents of one ramp of the startup bench, and HIT's rises before its first pulse."""
+    table = read_table(folder / name)
     time, out, current = column(table, "time"), column(table, "hit_out"), -column(table, "supply_current")
     enable = column(table, "en_in")
     starts = pulse_starts(time, column(table, "sensor"))
     if len(starts) != 4:
-        raise MeasureError(f"the startup bench holds {len(starts)} pulses, not four")
+        raise MeasureError(f"{name} holds {len(starts)} pulses, not four")
+    if enable.max() < 0.9 * vdd:
+        raise MeasureError(f"EN never reaches the supply in {name}")
+    if enable[0] > 0.1 * vdd:
+        raise MeasureError(f"{name} starts with EN at {enable[0]:.3g} V, not from the foot of a ramp")
     verdicts = [rules.hit_correct(time, out, start, level_of(vdd))[0] for start in starts]
     # Each current is taken over the half microsecond before its pulse.
     currents = [rules.mean_current(time, current, start - 0.5e-6, start - 0.05e-6) for start in starts]
-    if enable.max() < 0.9 * vdd:
-        raise MeasureError("EN never reaches the supply in the startup bench")
+    early = rules.early_rises(time, out, level_of(vdd), starts[0])
+    return verdicts, currents, early
+
+
+def startup(folder, vdd):
+    results = {ramp: startup_ramp(folder, name, vdd) for ramp, name in STARTUP_RAMPS.items()}
+    verdicts, currents, _ = results["100us"]
     show("hits_correct", sum(verdicts))
-    show("early_rises", len(rules.rises_between(time, out, level_of(vdd), time[0], starts[0])))
+    show("hits_correct_10us", sum(results["10us"][0]))
+    show("early_rises", sum(early for _, _, early in results.values()))
+    for ramp, (_, _, early) in results.items():
+        show(f"early_rises_{ramp}", early)
     for name, amps in zip(("idd_ramp_ua", "idd_dip50_ua", "idd_dip200_ua", "idd_dip2u_ua"), currents):
         show(name, amps * 1e6)
     ratio = rules.startup_ratio(currents[0], currents[3], all(verdicts))

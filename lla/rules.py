@@ -134,6 +134,13 @@ def wake_time(results, starts, enable, last=10):
 # Start-up
 # ----------------------------------------------------------------------------
 
+def early_rises(time, hit, level, first_pulse):
+    """HIT rises from the start of the run to the first sensor pulse, none of which a pulse caused."""
+    if not time[0] < first_pulse <= time[-1]:
+        raise MeasureError(f"the first pulse at {first_pulse:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return len(rises_between(time, hit, level, time[0], first_pulse))
+
+
 def startup_ratio(after_ramp, after_dip, all_correct):
     """Supply current after the ramp over that after the longest EN dip, only if every pulse was hit."""
     if not all_correct:

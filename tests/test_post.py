@@ -112,29 +112,78 @@ def test_offset_post_fails_on_garbled_points(tmp_path, capsys):
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
+STARTUP_FILES = {100e-6: "startup.txt", 10e-6: "startup_10us.txt"}
+
+
+def startup_table(folder, ramp, early=(), missed=0, current=-1.5e-3):
+    """One ramp of the startup bench: 10 ns steps over the ramp, 1 ns after it, EN following the supply."""
+    time = np.concatenate((np.arange(round(ramp / 10e-9)) * 10e-9, ramp + np.arange(7100) * 1e-9))
+    starts = [ramp + offset for offset in (1.0e-6, 2.25e-6, 3.7e-6, 7.0e-6)]
+    hits = [(start + 1.5e-9, start + 3e-9) for start in starts[missed:]]
+    table = {"time": time, "hit_out": logic_wave(time, list(early) + hits), "en_in": np.clip(time / ramp, 0, 1) * VDD,
+             "supply_current": np.full_like(time, current), "sensor": triangle_train(time, starts)}
+    write_table(folder / STARTUP_FILES[ramp], table)
+    return table
+
+
+def run_startup(folder):
+    return post.main(["startup", "--dir", str(folder), "--vdd", str(VDD)])
+
+
 def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
-    time = np.arange(99e-6, 107.1e-6, 1e-9)
-    starts = [101.0e-6, 102.25e-6, 103.7e-6, 107.0e-6]
-    hits = [(start + 1.5e-9, start + 3e-9) for start in starts]
-    table = {"time": time, "hit_out": logic_wave(time, hits), "en_in": np.full_like(time, VDD),
-             "supply_current": np.full_like(time, -1.5e-3), "sensor": triangle_train(time, starts)}
-    write_table(tmp_path / "startup.txt", table)
-    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    startup_table(tmp_path, 100e-6)
+    startup_table(tmp_path, 10e-6)
+    assert run_startup(tmp_path) == 0
     found = figures(capsys)
-    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct"] == 4
+    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct"] == 4 and found["hits_correct_10us"] == 4
     assert found["idd_ramp_ua"] == pytest.approx(1500) and found["early_rises"] == 0
 
-    table["hit_out"] = logic_wave(time, hits[:3])
-    write_table(tmp_path / "startup.txt", table)
-    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    startup_table(tmp_path, 100e-6, missed=1)
+    assert run_startup(tmp_path) == 0
     found = figures(capsys)
     assert "ratio" not in found and found["hits_correct"] == 3
 
-    table["hit_out"] = logic_wave(time, [(99.5e-6, 99.7e-6)] + hits)
-    write_table(tmp_path / "startup.txt", table)
-    assert post.main(["startup", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    # A miss on the fast ramp alone leaves the ratio, which the slow ramp gives
+    startup_table(tmp_path, 100e-6)
+    startup_table(tmp_path, 10e-6, missed=1)
+    assert run_startup(tmp_path) == 0
     found = figures(capsys)
-    assert found["early_rises"] == 1 and found["hits_correct"] == 4
+    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct_10us"] == 3
+
+
+def test_startup_post_counts_early_rises_on_both_ramps(tmp_path, capsys):
+    startup_table(tmp_path, 100e-6, early=[(58e-6, 58.2e-6)])
+    startup_table(tmp_path, 10e-6, early=[(5.0e-6, 5.1e-6), (6.0e-6, 6.05e-6)])
+    assert run_startup(tmp_path) == 0
+    found = figures(capsys)
+    assert found["early_rises"] == 3
+    assert found["early_rises_100us"] == 1 and found["early_rises_10us"] == 2
+    assert found["hits_correct"] == 4 and found["ratio"] == pytest.approx(1.0)
+
+    startup_table(tmp_path, 100e-6, early=[(20e-6, 20.1e-6), (40e-6, 40.1e-6), (60e-6, 60.1e-6)])
+    startup_table(tmp_path, 10e-6)
+    assert run_startup(tmp_path) == 0
+    found = figures(capsys)
+    assert found["early_rises"] == 3 and found["early_rises_100us"] == 3 and found["early_rises_10us"] == 0
+
+
+def test_startup_post_fails_on_missing_or_garbled_input(tmp_path, capsys):
+    startup_table(tmp_path, 100e-6)
+    assert run_startup(tmp_path) == 1
+    (tmp_path / "startup_10us.txt").write_text(" time hit_out en_in supply_current sensor\n 0 0 0 0 0\n 1e-9 x 0 0 0\n")
+    assert run_startup(tmp_path) == 1
+
+    # EN held high from the start: the run holds no ramp
+    table = startup_table(tmp_path, 10e-6)
+    table["en_in"] = np.full_like(table["time"], VDD)
+    write_table(tmp_path / "startup_10us.txt", table)
+    assert run_startup(tmp_path) == 1
+
+    # Three pulses in place of four
+    table = startup_table(tmp_path, 10e-6)
+    table["sensor"] = triangle_train(table["time"], [11e-6, 12.25e-6, 13.7e-6])
+    write_table(tmp_path / "startup_10us.txt", table)
+    assert run_startup(tmp_path) == 1
 
 
 def noise_devices(folder, bias=3e-4, tia=4e-4, parts=True, total=None, inject=0.0):

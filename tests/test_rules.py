@@ -132,6 +132,19 @@ def test_a_settled_run_that_drifts_fails():
         rules.settled_arrival([], 30e-12)
 
 
+def test_early_rises_before_the_first_pulse():
+    time = np.arange(0, 20e-6, 10e-9)
+    hit = logic_wave(time, [(2e-6, 2.5e-6), (7e-6, 7.02e-6), (15e-6, 15.5e-6)])
+    assert rules.early_rises(time, hit, VDD / 2, 10e-6) == 2
+    assert rules.early_rises(time, hit, VDD / 2, 5e-6) == 1
+    assert rules.early_rises(time, hit, VDD / 2, 1e-6) == 0
+    assert rules.early_rises(time, np.zeros_like(time), VDD / 2, 10e-6) == 0
+    with pytest.raises(MeasureError):
+        rules.early_rises(time, hit, VDD / 2, 25e-6)
+    with pytest.raises(MeasureError):
+        rules.early_rises(time, hit, VDD / 2, 0.0)
+
+
 def test_startup_ratio_only_with_every_hit():
     assert rules.startup_ratio(1.5e-3, 1.5e-3, True) == pytest.approx(1.0)
     assert rules.startup_ratio(3e-3, 1.5e-3, True) == pytest.approx(2.0)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-wake.sch    Wake-up one-shot, SLEEP and ARM
+wake.sch    Wake-up one-shot, supply detector, SLEEP and ARM
 ============================================================} -200 -560 0 0 0.4 0.4 {}
 T {Every pfet has L=0.25 or longer, because L=0.15 pfets
 leak about 40 nA per um at ff, 85 C.} 200 -400 0 0 0.2 0.2 {}
@@ -307,14 +307,14 @@ C {lab_pin.sym} 4460 100 0 1 {name=l320 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4440 -140 0 0 {name=MP_AE L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4460 -170 0 1 {name=l1000 sig_type=std_logic lab=AO1}
 C {lab_pin.sym} 4420 -140 0 0 {name=l1001 sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 4460 -110 0 1 {name=l1002 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 4460 -110 0 1 {name=l1002 sig_type=std_logic lab=AO2}
 C {lab_pin.sym} 4460 -140 0 1 {name=l1003 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4640 100 0 0 {name=MN_AE L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4660 70 0 1 {name=l1004 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 4620 100 0 0 {name=l1005 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 4660 130 0 1 {name=l1006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4660 100 0 1 {name=l1007 sig_type=std_logic lab=VSS}
-T {EN_B pulls ARM low at once, without the stretch,
+T {EN_B and LOW pull ARM low at once, without the stretch,
 so HIT is held low before SLEEP parks any bias line.} 4100 260 0 0 0.2 0.2 {}
 T {Discriminator SPEED copy} 4900 -340 0 0 0.3 0.3 {}
 T {FAST is SPEED delayed to the end of KICK, by which time the stretched
@@ -331,3 +331,79 @@ C {lab_pin.sym} 4960 70 0 1 {name=l1004 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 4920 100 0 0 {name=l1005 sig_type=std_logic lab=DLY_B}
 C {lab_pin.sym} 4960 130 0 1 {name=l1006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4960 100 0 1 {name=l1007 sig_type=std_logic lab=VSS}
+T {Supply detector} 5300 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 5360 -220 0 0 {name=R_DET W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5360 -250 0 1 {name=l2001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5360 -190 0 1 {name=l2002 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5340 -220 0 0 {name=l2003 sig_type=std_logic lab=VSS}
+T {About 380 kOhm, so the detector
+draws 2.9 uA at 1.8 V.} 5400 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5340 -40 0 0 {name=MN_DD1 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5360 -70 0 1 {name=l2004 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5360 -10 0 1 {name=l2005 sig_type=std_logic lab=DSRC}
+C {lab_pin.sym} 5320 -40 0 0 {name=l2006 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5360 -40 0 1 {name=l2007 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5540 -40 0 0 {name=MN_DD2 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5560 -70 0 1 {name=l2008 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5560 -10 0 1 {name=l2009 sig_type=std_logic lab=DSRC}
+C {lab_pin.sym} 5520 -40 0 0 {name=l2010 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5560 -40 0 1 {name=l2011 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5740 -40 0 0 {name=MN_DM L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5760 -70 0 1 {name=l2012 sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 5760 -10 0 1 {name=l2013 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5720 -40 0 0 {name=l2014 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5760 -40 0 1 {name=l2015 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5940 -40 0 0 {name=MN_DH L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5960 -70 0 1 {name=l2016 sig_type=std_logic lab=HYS}
+C {lab_pin.sym} 5960 -10 0 1 {name=l2017 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5920 -40 0 0 {name=l2018 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5960 -40 0 1 {name=l2019 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6140 -40 0 0 {name=MN_DHS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6160 -70 0 1 {name=l2020 sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 6160 -10 0 1 {name=l2021 sig_type=std_logic lab=HYS}
+C {lab_pin.sym} 6120 -40 0 0 {name=l2022 sig_type=std_logic lab=LOW}
+C {lab_pin.sym} 6160 -40 0 1 {name=l2023 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5340 100 0 0 {name=MN_DEN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5360 70 0 1 {name=l2024 sig_type=std_logic lab=DSRC}
+C {lab_pin.sym} 5360 130 0 1 {name=l2025 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5320 100 0 0 {name=l2026 sig_type=std_logic lab=EN_I}
+C {lab_pin.sym} 5360 100 0 1 {name=l2027 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5740 -220 0 0 {name=MP_DS L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5760 -250 0 1 {name=l2028 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5760 -190 0 1 {name=l2029 sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 5720 -220 0 0 {name=l2030 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 5760 -220 0 1 {name=l2031 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 6340 -220 0 0 {name=MP_LO L=0.25 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6360 -250 0 1 {name=l2036 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6360 -190 0 1 {name=l2037 sig_type=std_logic lab=LOW}
+C {lab_pin.sym} 6320 -220 0 0 {name=l2038 sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 6360 -220 0 1 {name=l2039 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6340 -40 0 0 {name=MN_LO L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6360 -70 0 1 {name=l2040 sig_type=std_logic lab=LOW}
+C {lab_pin.sym} 6360 -10 0 1 {name=l2041 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6320 -40 0 0 {name=l2042 sig_type=std_logic lab=GOOD}
+C {lab_pin.sym} 6360 -40 0 1 {name=l2043 sig_type=std_logic lab=VSS}
+T {MP_DS turns on when VDD less the diode drop of MN_DD1 and MN_DD2
+exceeds its own threshold, against the mirrored pull-down MN_DM.
+Rising trip 1.35 V at tt, 1.54 V at ss_cold, 1.18 V at ss_hot and
+1.13 V at ff_hot, where the discriminator is quiet from 1.07, 1.17,
+1.00 and 1.03 V. The ss_cold trip stays 170 mV under 1.71 V.} 5300 200 0 0 0.2 0.2 {}
+T {MN_DH doubles the pull-down while LOW is high, so the
+trip falls by 43 to 59 mV once the supply is good.
+The mirrors are 0.42/1 against 6/0.5 in the diode.} 5300 330 0 0 0.2 0.2 {}
+T {MN_DEN opens the diode's source in sleep. R_DET lifts DET to
+VDD, which turns MP_DS off and MN_DM on, so GOOD is low and
+no branch conducts.} 5300 420 0 0 0.2 0.2 {}
+T {Below the PMOS threshold MP_DS is off and MN_DM is not,
+so LOW follows the supply from about 0.45 V.} 5300 500 0 0 0.2 0.2 {}
+T {MP_AL and MN_AL add LOW to the output NOR.} 4100 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4740 -40 0 0 {name=MP_AL L=0.25 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4760 -70 0 1 {name=l2044 sig_type=std_logic lab=AO2}
+C {lab_pin.sym} 4760 -10 0 1 {name=l2045 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 4720 -40 0 0 {name=l2046 sig_type=std_logic lab=LOW}
+C {lab_pin.sym} 4760 -40 0 1 {name=l2047 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 100 0 0 {name=MN_AL L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4860 70 0 1 {name=l2048 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 4860 130 0 1 {name=l2049 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 100 0 0 {name=l2050 sig_type=std_logic lab=LOW}
+C {lab_pin.sym} 4860 100 0 1 {name=l2051 sig_type=std_logic lab=VSS}

@@ -28,10 +28,16 @@ FOUT 100 mV under VTH, over the ARM NAND's trip at that supply.
 Status
 ------
 
-Row startup_quiet (no HIT rise before the first pulse of the startup bench)
-stands in signoff/pending. Three changes inside the discriminator were tried
+Three changes inside the discriminator were tried first
 (doc/attempts/startup_quiet_1.rst to startup_quiet_3.rst). A pull-down mirror
-1.5 times its diode removes the rises but costs 60 to 76 ps of delay; the
-smaller changes leave one or two rises at tt. The fix that remains is a
-detector in the wake block that holds ARM low until the supply gives the
-discriminator's stages their headroom, about 1.3 V.
+1.5 times its diode removed the rises but cost 60 to 76 ps of delay, and the
+smaller changes left one or two rises at tt.
+
+The wake block now holds ARM low until the supply passes a detector's trip
+of 1.13 to 1.56 V over the corners (doc/notes/supply_detector.rst). The
+startup bench ramps the supply over 100 us and over 10 us, and counts HIT's
+rises before the first pulse on both. With the detector drawn and every
+block extracted, HIT gave no early rise at any corner in either mode on
+either ramp, and every pulse after the ramps and dips was hit correctly
+(``signoff sim signoff/channel.toml startup``, four corners, both modes).
+Row startup_quiet is met, so its line in signoff/pending no longer applies.

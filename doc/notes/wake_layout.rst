@@ -9,15 +9,16 @@ Drawn wake block
 ---------
 
 The wake block is drawn by ``layout/wake.tcl`` from the kit's generators, with
-the devices and sizes of ``xschem/wake.sch``. The 25 PMOS stand in one row in
-a single n-well, whose n+ ring lies under the VDD rail. The 26 NMOS stand in a
+the devices and sizes of ``xschem/wake.sch``. The 28 PMOS stand in one row in
+a single n-well, whose n+ ring lies under the VDD rail. The 34 NMOS stand in a
 row along the bottom side of the p+ ring round the block, which carries the
-VSS rail. Each PMOS is placed above the NMOS with the same gate net, in 27
+VSS rail. Each PMOS is placed above the NMOS with the same gate net, in 35
 slots 2.3 um apart. MN_KICK has a slot of its own, and one empty slot ties the
 VDD and VSS tracks of the channel to the rails for the feedback pair of the
-Schmitt detector.
+Schmitt detector. The supply detector and the LOW input of the ARM gate take
+the last eight slots, and five of them hold an NMOS alone.
 
-A channel of 13 metal3 tracks between the rows carries every net but the
+A channel of 14 metal3 tracks between the rows carries every net but the
 rails. Each diffusion jogs out on metal1 to a column beside its device. A rail
 net runs from there on metal1 to its rail, and any other net drops on metal2
 to its track. Gates run on metal1 from the pad that faces the channel, and the
@@ -27,7 +28,9 @@ pin and an NMOS pin in one column reach the channel from opposite sides.
 
 The resistors are res_high_po strips 0.35 um wide at a pitch of 0.83 um,
 joined in series at alternate ends, so both ends of each resistor lie at the
-bottom of the block. The table gives the strips of each resistor.
+bottom of the block. R_DET is placed first, beside the last slot, and its VDD
+end reaches the rail through the VDD track. The table gives the strips of each
+resistor.
 
 =========  ======  ============  ==========
 Resistor   Strips  Strip length  Length
@@ -35,6 +38,7 @@ Resistor   Strips  Strip length  Length
 R_ST       2       10 um         20 um
 R_SET      16      10 um         160 um
 R_DLY      4       12.5 um       50 um
+R_DET      32      13.75 um      440 um
 =========  ======  ============  ==========
 
 C_SET is placed beside the resistors, with C_DLY above C_ST beyond it. The top
@@ -59,16 +63,16 @@ FAST    metal3  its track, at the drains of MP_F and MN_F
 2. Sign-off
 -----------
 
-``signoff run signoff/wake.toml -j 2`` ended in SIGNOFF PASS. DRC found no
-violation in the kit's KLayout deck or in Magic's full rules, and LVS matched
-57 devices and the 7 ports. The table gives the size of the block as signoff
-extracted it.
+``signoff run signoff/wake.toml -j 3`` ended in SIGNOFF PASS with the supply
+detector drawn. DRC found no violation in the kit's KLayout deck or in Magic's
+full rules, and LVS matched 69 devices and the 7 ports. The table gives the
+size of the block as signoff extracted it.
 
 ===================  ===============================
 Figure               Value
 ===================  ===============================
-Area                 2579.5 um2 (120.3 by 21.4 um)
-Wiring capacitance   267.8 fF
+Area                 3667.7 um2 (166.1 by 22.1 um)
+Wiring capacitance   377.3 fF
 ===================  ===============================
 
 3. SETTLE length
@@ -89,17 +93,27 @@ layout, beside the schematic with the same testbench.
 Corner     Layout,      Layout,      Schematic
            slow         fast
 =========  ===========  ===========  ===========
-tt         127.1 ns     127.1 ns     100.4 ns
-ss_cold    160.7 ns     160.7 ns     125.7 ns
-ss_hot     162.3 ns     162.3 ns     129.8 ns
-ff_hot     98.5 ns      98.5 ns      77.8 ns
+tt         126.7 ns     126.7 ns     100.6 ns
+ss_cold    158.8 ns     158.8 ns     125.9 ns
+ss_hot     162.2 ns     162.2 ns     130.0 ns
+ff_hot     98.8 ns      98.8 ns      77.9 ns
 =========  ===========  ===========  ===========
 
 SPEED is held in this testbench, so KICK stays low and the modes agree within
 0.01 ns. A maximum step of 20 ps moved the tt figure from 127.120 to
 127.096 ns, so the testbench carries no step grid.
 
-The drawn SETTLE is 27% longer than the schematic's at tt. The strips are
+The same testbench then ramps the supply from 0 V over 100 us and back,
+with EN following it, and reads the supply at which ARM rises and falls. Rows
+``supply_trip`` and ``supply_hysteresis`` hold the supply detector's trip
+(doc/notes/supply_detector.rst).
+
+The third PMOS in the ARM gate's pull-up (MP_AL) adds about 0.2 ns to the
+schematic's figures. The detector's LOW falls 0.3 to 2.9 ns after EN rises
+(schematic), long before SETTLE ends, so it does not set ARM's rise.
+
+The drawn SETTLE is 26% longer than the schematic's at tt. The paragraph below
+was written for the block before the supply detector was added. The strips are
 extracted as res_high_po_0p35, whose model gives 108.5 ns where the generic
 res_high_po of the schematic gives 100.4 ns (extracted netlist without its
 wiring). The wiring adds the rest. RAMP carries 47.7 fF of extracted
@@ -110,7 +124,8 @@ capacitor. The schematic's note of about 100 ns holds for the schematic alone.
 4. Block without C_SET
 ----------------------
 
-A copy of the project outside the repository had C_SET taken out of the
+Before the supply detector was added, a copy of the project outside the
+repository had C_SET taken out of the
 schematic and of the layout (its ``place xc_set`` line). ``signoff run
 signoff/wake.toml --only spec -j 2`` in that copy ended in SIGNOFF FAIL, with
 the row missed at every corner and mode. The table gives its figures.
