@@ -2,6 +2,8 @@
 # wake.tcl    Layout of the wake-up one-shot, SLEEP, ARM and FAST
 # ============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ----------------------------------------------------------------------------
 # Devices, as in the schematic
 # ----------------------------------------------------------------------------
@@ -182,50 +184,6 @@ set ring_gap       0.55
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc cut {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Tap ring with contact strips on its sides, as in the TIA
-proc ring {diff cont x1 y1 x2 y2 {metal {}}} {
-    set t $::tap_width
-    set c $::tap_corner
-    set sides [dict create \
-        bottom [list [expr {$x1 + $c}] $y1              [expr {$x2 - $c}] [expr {$y1 + $t}]] \
-        top    [list [expr {$x1 + $c}] [expr {$y2 - $t}] [expr {$x2 - $c}] $y2] \
-        left   [list $x1              [expr {$y1 + $c}] [expr {$x1 + $t}] [expr {$y2 - $c}]] \
-        right  [list [expr {$x2 - $t}] [expr {$y1 + $c}] $x2              [expr {$y2 - $c}]]]
-    foreach layer [list $diff locali] {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + $t}]
-        rect $layer $x1 [expr {$y2 - $t}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + $t}] $y2
-        rect $layer [expr {$x2 - $t}] $y1 $x2 $y2
-    }
-    dict for {side r} $sides {
-        rect $cont {*}$r
-        if {$side in $metal} {
-            rect viali {*}$r
-            lassign $r sx1 sy1 sx2 sy2
-            rect metal1 [expr {$sx1 - 0.06}] [expr {$sy1 - 0.06}] [expr {$sx2 + 0.06}] [expr {$sy2 + 0.06}]
-        }
-    }
-}
-
-# Kit device from Magic's own generator, centered on x y
-proc place {name x y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-    select clear
-}
-
 proc track_y {net} {
     set index 0
     foreach track $::tracks {
@@ -242,12 +200,12 @@ proc column {net x y1} {
     set y [track_y $net]
     set reach [expr {$y > $y1 ? 0.2 : -0.2}]
     rect metal2 [expr {$x - $::column_half}] [expr {$y1 - $reach}] [expr {$x + $::column_half}] [expr {$y + $reach}]
-    cut via2 $x $y 0.14
+    cut via2 $x $y 0.14 {}
     dict lappend ::track_x $net $x
 }
 
 proc pin_via {x y} {
-    cut via1 $x $y 0.13
+    cut via1 $x $y 0.13 {}
     rect metal1 [expr {$x - 0.13}] [expr {$y - $::jog_half}] [expr {$x + 0.13}] [expr {$y + $::jog_half}]
 }
 
@@ -284,9 +242,9 @@ proc draw_device {entry x y rail rail_y pad_side pad_offset} {
     set track [track_y $gate]
     set reach [expr {$track > $pad_y ? 0.2 : -0.2}]
     rect metal1 [expr {$x - $::gate_half}] $pad_y [expr {$x + $::gate_half}] [expr {$track + $reach}]
-    cut via1 $x $track 0.13
+    cut via1 $x $track 0.13 {}
     rect metal2 [expr {$x - $::column_half}] [expr {$track - 0.2}] [expr {$x + $::column_half}] [expr {$track + 0.2}]
-    cut via2 $x $track 0.14
+    cut via2 $x $track 0.14 {}
     dict lappend ::track_x $gate $x
 }
 
@@ -326,7 +284,7 @@ set last_x     [expr {$slot_x0 + ([llength $pmos_row] - 1) * $slot_pitch}]
 set nring_x2   [expr {$last_x + $slot_x0 - $nring_x1}]
 set nring_y2   [expr {($vdd_y1 + $vdd_y2) / 2.0 + $tap_width / 2.0}]
 
-ring nsd nsc $nring_x1 $nring_y1 $nring_x2 $nring_y2 {top}
+ring nsd nsc $nring_x1 $nring_y1 $nring_x2 $nring_y2 {top} 0.06
 rect nwell [expr {$nring_x1 - $well_margin}] [expr {$nring_y1 - $well_margin}] \
     [expr {$nring_x2 + $well_margin}] [expr {$nring_y2 + $well_margin}]
 rect metal1 $nring_x1 $vdd_y1 $nring_x2 $vdd_y2
@@ -382,7 +340,7 @@ proc top_plate {net x side cap_x route_y} {
     set plate [expr {$cap_x - $side / 2.0 - $::top_plate_x + 1.0}]
     rect metal4 [expr {$x - $h}] [expr {$route_y - $h}] $plate [expr {$route_y + $h}]
     rect metal4 [expr {$x - $h}] [expr {min($y, $route_y) - $h}] [expr {$x + $h}] [expr {max($y, $route_y) + $h}]
-    cut via3 $x $y 0.16
+    cut via3 $x $y 0.16 {}
     dict lappend ::track_x $net $x
 }
 
@@ -417,7 +375,7 @@ dict for {net xs} $track_x {
 set block_x2   [expr {$outer_x + $c_dly_side / 2.0 + $plate_x + 0.8}]
 set block_y2   [expr {$nring_y2 + $well_margin + $ring_gap + $tap_width}]
 
-ring psd psc 0 0 $block_x2 $block_y2 {left right top}
+ring psd psc 0 0 $block_x2 $block_y2 {left right top} 0.06
 rect metal1 0 -0.06 $block_x2 $vss_y2
 rect viali [expr {$tap_corner}] 0 [expr {$block_x2 - $tap_corner}] $tap_width
 
@@ -425,17 +383,12 @@ rect viali [expr {$tap_corner}] 0 [expr {$block_x2 - $tap_corner}] $tap_width
 # Ports
 # ----------------------------------------------------------------------------
 
-proc port_label {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-port_label VDD metal1 $nring_x1 $vdd_y1 [expr {$nring_x1 + 1.0}] $vdd_y2
-port_label VSS metal1 0 0 1.0 $vss_y2
+pin VDD metal1 $nring_x1 $vdd_y1 [expr {$nring_x1 + 1.0}] $vdd_y2
+pin VSS metal1 0 0 1.0 $vss_y2
 foreach net {EN SPEED SLEEP ARM FAST} {
     set x [tcl::mathfunc::min {*}[dict get $track_x $net]]
     set y [track_y $net]
-    port_label $net metal3 [expr {$x - 0.25}] [expr {$y - $track_half}] [expr {$x + 0.25}] [expr {$y + $track_half}]
+    pin $net metal3 [expr {$x - 0.25}] [expr {$y - $track_half}] [expr {$x + 0.25}] [expr {$y + $track_half}]
 }
 
 gds write build/layout/wake.gds
