@@ -2,6 +2,8 @@
 # disc.tcl    Layout of the three-stage discriminator
 # ============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ----------------------------------------------------------------------------
 # Sizes, as in the schematic (um, W is the width of one finger)
 # ----------------------------------------------------------------------------
@@ -24,9 +26,9 @@ set second_length  4.35
 # units, and the drain switch at the left end (instance, finger width,
 # fast-mode net)
 set tail_rows {
-    {xmt2 {TAIL2 5 TAIL2_F 5} {xms2f 2 TAIL2_F}}
+    {xmt2 {TAIL2 4 TAIL2_F 6} {xms2f 2 TAIL2_F}}
     {xmt3 {TAIL3 7 TAIL3_F 5} {xms3f 4 TAIL3_F}}
-    {xmt  {TAIL 12}           {xmsf 4 TAIL_F}}
+    {xmt  {TAIL 9 TAIL_F 3}   {xmsf 4 TAIL_F}}
     {xmtf {TAIL_F 12}         {}}
 }
 
@@ -128,66 +130,11 @@ set second_pitch   0.83
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Straight wire of half width half, from end to end
-proc wire {layer half x1 y1 x2 y2} {
-    if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
-    } else {
-        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
-    }
-}
-
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
-}
-
 # Via on an NMOS gate pad, long side along the pad
 proc via12_flat {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.14}] [expr {$x + 0.16}] [expr {$y + 0.14}]
-}
-
-# Third metal pads are 0.5 um square to meet its minimum area, or as high as
-# the track that they sit on
-proc via23 {x y {half 0.25}} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - $half}] [expr {$x + 0.25}] [expr {$y + $half}]
-}
-
-proc via34 {x y {half 0.25}} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - $half}] [expr {$x + 0.25}] [expr {$y + $half}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via13 {x y} {
-    via12 $x $y
-    via23 $x $y
-}
-
-# Contact onto a diffusion column or tap that carries no first metal, with
-# a via up to second metal unless told otherwise
-proc contact {x y {via 1}} {
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$via} {
-        via12 $x $y
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
 }
 
 # Third metal from a via on second metal at x y1 down to a first metal pad
@@ -203,34 +150,6 @@ proc riser {x y1 y2} {
     wire metal4 0.2 $x $y1 $x $y2
     via34 $x $y2
     via23 $x $y2
-}
-
-# Tap strip with its contacts, and with metal also local interconnect
-# contacts and first metal
-proc tap_strip {diff contact metal x1 y1 x2 y2} {
-    set w $::ring_width
-    set inset [expr {($w - 0.17) / 2.0}]
-    set end   [expr {$w + 0.2}]
-    rect $diff   $x1 $y1 $x2 $y2
-    rect locali  $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set strip [list [expr {$x1 + $end}] [expr {$y1 + $inset}] [expr {$x2 - $end}] [expr {$y2 - $inset}]]
-    } else {
-        set strip [list [expr {$x1 + $inset}] [expr {$y1 + $end}] [expr {$x2 - $inset}] [expr {$y2 - $end}]]
-    }
-    rect $contact {*}$strip
-    if {$metal} {
-        rect metal1 $x1 $y1 $x2 $y2
-        rect viali {*}$strip
-    }
-}
-
-proc ring {diff contact x1 y1 x2 y2 {bottom_metal 1}} {
-    set w $::ring_width
-    tap_strip $diff $contact $bottom_metal $x1 $y1 $x2 [expr {$y1 + $w}]
-    tap_strip $diff $contact 1 $x1 [expr {$y2 - $w}] $x2 $y2
-    tap_strip $diff $contact 1 $x1 $y1 [expr {$x1 + $w}] $y2
-    tap_strip $diff $contact 1 [expr {$x2 - $w}] $y1 $x2 $y2
 }
 
 # Kit device with its lower left corner at x y. Its columns, gate pads and
@@ -280,27 +199,6 @@ proc extend {name k y} {
     set x [column $name $k]
     set edge [expr {$y > [get $name high] ? [get $name high] : [get $name low]}]
     rect metal1 [expr {$x - $::column_half}] $edge [expr {$x + $::column_half}] $y
-}
-
-# Straight high-resistance poly strip with its lower left corner at x y, as
-# the kit's generator draws one
-proc poly_strip {x y width length} {
-    set pad $::contact_length
-    set top [expr {$y + 2 * $pad + $length - 0.16}]
-    rect xpolycontact $x $y [expr {$x + $width}] [expr {$y + $pad}]
-    rect ppolyres     $x [expr {$y + $pad}] [expr {$x + $width}] [expr {$top - $pad}]
-    rect xpolycontact $x [expr {$top - $pad}] [expr {$x + $width}] $top
-    foreach base [list $y [expr {$top - $pad}]] {
-        rect viali  [expr {$x + 0.08}] [expr {$base + 0.09}] [expr {$x + $width - 0.08}] [expr {$base + $pad - 0.085}]
-        rect metal1 [expr {$x + 0.05}] [expr {$base + 0.03}] [expr {$x + $width - 0.05}] [expr {$base + $pad - 0.025}]
-    }
-    return $top
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
 }
 
 units microns
@@ -553,7 +451,7 @@ device xmgp pfet_01v8 $nand_x $S 0.42 $switch_length 2 {*}$bare
 device xmop pfet_01v8 $output_x $S 8 $switch_length 1 topc 0 {*}$bare
 
 # Sources down to a substrate tap, the gate's NMOS through the mirror's
-tap_strip psd psc 1 [expr {$mirror_x - 0.2}] $ground_y $block_width [expr {$ground_y + $ring_width}]
+tap_strip psd psc [expr {$mirror_x - 0.2}] $ground_y $block_width [expr {$ground_y + $ring_width}]
 set source_y [expr {$nmos_top - 1.8}]
 set mirror_source_y [expr {$nmos_top - 0.75}]
 foreach k {0 2 4} {
@@ -779,14 +677,14 @@ wire metal1 0.15 $vbp_x $vbp_low $vbp_x $vbp_high
 # Rings, n-well tap and VDD lines
 # ----------------------------------------------------------------------------
 
-ring nsd nsc $well_x1 $well_y1 $well_x2 $well_y2 0
+tap_ring nsd nsc $well_x1 $well_y1 $well_x2 $well_y2 $ring_width {top left right}
 rect nwell [expr {$well_x1 - $well_margin}] [expr {$well_y1 - $well_margin}] \
     [expr {$well_x2 + $well_margin}] [expr {$well_y2 + $well_margin}]
-ring psd psc 0 0 $block_width $block_height
+tap_ring psd psc 0 0 $block_width $block_height $ring_width
 
 # N-well tap across the middle of the tail rows, on local interconnect alone,
 # so that every tail finger lies within 15 um of a tap
-tap_strip nsd nsc 0 $well_x1 [expr {$row_y + $row_pitch - 1.25}] $well_x2 [expr {$row_y + $row_pitch - 0.75}]
+tap_strip nsd nsc $well_x1 [expr {$row_y + $row_pitch - 1.25}] $well_x2 [expr {$row_y + $row_pitch - 0.75}] 0
 
 via12 [expr {$well_x1 + $ring_width / 2.0}] $vdd_left
 wire metal2 0.16 $well_x1 $vdd_left [column xmfp 1] $vdd_left

@@ -30,18 +30,18 @@ C {lab_pin.sym} -280 20 0 0 {name=l1005 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} -240 50 0 1 {name=l1006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -240 20 0 1 {name=l1007 sig_type=std_logic lab=VSS}
 T {Input stage} 0 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=MT L=1 W=96 nf=24 mult=1 ad=13.92 as=15.08 pd=102.96 ps=111.54 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=MT L=1 W=72 nf=18 mult=1 ad=10.44 as=11.6 pd=77.22 ps=85.8 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -590 0 1 {name=l1008 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -560 0 0 {name=l1009 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 -530 0 1 {name=l1010 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -560 0 1 {name=l1011 sig_type=std_logic lab=VDD}
-T {24 VBP units, 240 uA} 150 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MTF L=1 W=96 nf=24 mult=1 ad=13.92 as=15.08 pd=102.96 ps=111.54 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {18 VBP units, 180 uA} 150 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MTF L=1 W=120 nf=30 mult=1 ad=17.4 as=18.56 pd=128.7 ps=137.28 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -590 0 1 {name=l1012 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -560 0 0 {name=l1013 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 -530 0 1 {name=l1014 sig_type=std_logic lab=TAIL_F}
 C {lab_pin.sym} 320 -560 0 1 {name=l1015 sig_type=std_logic lab=VDD}
-T {24 more in fast mode} 350 -600 0 0 0.2 0.2 {}
+T {30 more in fast mode} 350 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 0 {name=MSF L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -490 0 1 {name=l1016 sig_type=std_logic lab=TAIL_F}
 C {lab_pin.sym} 280 -460 0 0 {name=l1017 sig_type=std_logic lab=FAST_B}
@@ -93,13 +93,13 @@ T {About 3.7 kOhm in slow mode and 1.9 kOhm in fast mode:
 outputs near 0.45 V, gain near 4. Shorting the lower
 half keeps the slow mode's load capacitance unchanged.} -40 -20 0 0 0.2 0.2 {}
 T {Second stage} 520 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -560 0 0 {name=MT2 L=1 W=40 nf=10 mult=1 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -560 0 0 {name=MT2 L=1 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -590 0 1 {name=l1048 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -560 0 0 {name=l1049 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 640 -530 0 1 {name=l1050 sig_type=std_logic lab=TAIL2}
 C {lab_pin.sym} 640 -560 0 1 {name=l1051 sig_type=std_logic lab=VDD}
-T {10 units, 100 uA} 670 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -560 0 0 {name=MT2F L=1 W=40 nf=10 mult=1 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 units, 80 uA} 670 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -560 0 0 {name=MT2F L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 -590 0 1 {name=l1052 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -560 0 0 {name=l1053 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 840 -530 0 1 {name=l1054 sig_type=std_logic lab=TAIL2_F}
