@@ -41,7 +41,7 @@ alterparam en_before = 0
 reset
 
 * Where ARM first rises, on 100 ps steps to place the edge within the grid
-tran 100p 400n
+tran 100p 260n
 let half = mean(v(vdda)) / 2
 meas tran arm_rise when v(xdut.xopen.arm)=$&half rise=1
 let stop = arm_rise + 30n

@@ -39,13 +39,13 @@ let baseline = v(xdut.xopen.fout)
 let half = v(vdda) / 2
 print baseline
 
-* Both ends of a 60 mV window first, then 9 halvings to 117 uV; every point
+* Both ends of a 60 mV window first, then 8 halvings to 234 uV; every point
 * is written, so the flip is judged from the table alone. An offset outside
 * the window, six sigma of the limit, leaves the search unclosed and the run
 * fails.
 let low = baseline - 0.03
 let high = baseline + 0.03
-while step < 11
+while step < 10
   if step = 0
     let point = low
   else

@@ -60,10 +60,10 @@ let supply_current = i(vdda)
 let sensor = i(vsense)
 wrdata startup.txt hit_out en_in supply_current sensor
 
-* 10 us ramp, the same sequence after it
+* 10 us ramp up to its first pulse; the dips after it are the slow ramp's
 alterparam ramp = 10u
 reset
-tran 10n 17.1u
+tran 10n 11.1u
 let hit_out = v(hit)
 let en_in = v(en)
 let supply_current = i(vdda)

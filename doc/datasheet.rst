@@ -150,8 +150,10 @@ specification's rows (from its locked limits) and the project's own. The worst
 figure, its corner and the status are as ``signoff run`` judged them in the
 whole run named in the first line; the typical figure is the same run's at tt.
 In the channel's rows every block is extracted from its layout (capacitance
-only), and the upper level adds its wire estimates between blocks. The source
-column names this for each configuration. A row whose figure starts with the
+only) and the blocks are joined by the upper level's netlist. The channel
+drawn whole, wires between blocks and their coupling included, has a
+configuration of its own (section 11). The source column names this for each
+configuration. A row whose figure starts with the
 model or front bench is the channel model's, held to that channel.
 
 .. include:: datasheet_rows.rst
@@ -169,7 +171,12 @@ channel.
    settle through the DAC's 10 kOhm and 1 pF.
 3. Raise EN. The wake block holds ARM low through SETTLE while the reference
    and the lines settle, then arms the discriminator. The first correct hit
-   on 11 fC comes 175 ns after EN at the worst corner (wake row).
+   on 11 fC comes 175 ns after EN at the worst corner (wake row). EN may
+   also be high while the supply ramps: a supply detector in the wake block
+   holds ARM low until the supply reaches 1.13 to 1.56 V over the corners,
+   where the discriminator has its headroom, and HIT gives no edge on
+   ramps of 100 us and 10 us (row startup_quiet). The detector draws no
+   current while EN is low.
 4. SPEED may also change with EN high, if VTH for the new mode is written
    within 20 ns of the SPEED edge: a SPEED edge starts SETTLE again, ARM
    holds HIT low, and the mode rows show no false and no missed hit. A SPEED
@@ -189,8 +196,9 @@ channel.
    sensor pulse in flight (testpulse rows). The next test pulse should come
    6 us after the fall.
 
-The wake-up curve below is the woken train of the wake bench at tt: EN rises
-at 20 ns and a sensor pulse comes every 25 ns.
+The wake-up curve below is the wake bench's train at tt: EN rises at 20 ns,
+and a sensor pulse comes every 25 ns from the wake time, which runs holding
+one pulse each found first.
 
 .. image:: plots/wake.png
 

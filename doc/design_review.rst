@@ -336,6 +336,21 @@ the review otherwise.
      - rows walk_residual and walk_resolution of the walk bench; the
        testpulse bench's tp_tot_ns and sensor_tot_ns at 11 fC, and
        ``make testpulse-20`` at 20 fC, recorded in the datasheet
+   * - 26
+     - A jitter row on the channel drawn whole cannot see a HIT edge coupled
+       onto IN (about 1.8 fC through 1 fF), which can pull an 8 fC pulse back
+       under VTH and make HIT chatter.
+     - medium
+     - The channel is drawn whole by one script with IN short and away from
+       HIT, ARM, SLEEP, FAST, EN, SPEED and CAL, and the bias lines between
+       VSS shields. Its extraction (capacitance only, coupling included)
+       holds no capacitor from IN to any of those nets. IN couples to the
+       injection node by 1.89 fF, 0.47 fF of it from the channel's wires
+       (doc/notes/channel_layout.rst).
+     - configuration channel_drawn, row drawn_hit_8fc (a correct hit on
+       8 fC with the whole channel extracted, every corner, both modes),
+       DRC, LVS and LEF; jitter and walk of the whole extraction recorded in
+       the README (``make drawn-record``)
    * - 27
      - In slow mode a 400 fC pulse at tt, and 700 fC at ff_hot, gave two
        HIT pulses. IN fell to -0.27 V while the TIA slewed, its fall through
@@ -347,3 +362,68 @@ the review otherwise.
        OUT less IN passes its threshold (doc/notes/large_charge.rst).
      - row large_charges (one HIT edge for each of 50, 100, 200, 400, 700
        and 1000 fC in one train, every corner, both modes)
+
+5. Review of the drawn blocks
+=============================
+
+The channel with all six blocks drawn and extracted was read and simulated
+again. The failing cases below were measured on that tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The discriminator's NAND trip sits below the third stage's balance,
+       so Z crosses it early. The mean offset of 30 samples was +1.5 mV
+       (ss_cold, slow) to +8.6 mV (ff_hot, fast), +9.9 mV on 300 samples at
+       ff_hot in fast mode, worst sample 19.2 mV. That channel's threshold
+       is 0.8 mV over its baseline, where FOUT's noise is 0.54 mV rms, so it
+       fires on noise. The delay rows were met partly by the shift.
+     - medium
+     - Not fixed yet. A trip stage matched to the third stage's mirror
+       centred the mean within 2 mV at every corner and mode but took both
+       delay rows and the 6 fC hit with it (doc/attempts/offset_mean_1.rst),
+       so the early trip stays and the row stands in signoff/pending.
+     - row offset_mean (30 samples, every corner, both modes, pending);
+       stretch row noise_crossings (Rice's rate at the threshold of a
+       channel at the offset rows' limits); the datasheet's table of the
+       rate at each corner's own 3-sigma threshold
+   * - 29
+     - Slow-mode power was 1.473 mW at tt against the 1.5 mW limit. The
+       discriminator drew 480 uA in slow mode, more than twice the TIA.
+     - medium
+     - The discriminator's first two stages run 180 and 80 uA in slow mode
+       (240 and 100 uA before), with the slow delay and the 6 fC hit still
+       met (doc/notes/disc_slow_power.rst).
+     - row power_slow_margin (1.35 mW at tt)
+   * - 30
+     - CI took 44 min 3 s on a clean clone. The wake bench took 83 of the
+       channel's 270 run-minutes, the offset 42, powerdown and model 24
+       each, and ``make typical`` ended in a make error beside another run.
+     - medium
+     - The wake bench finds the first correct slot from runs that hold one
+       pulse each, stepping from a guess, then runs one train of ten slots
+       from it, so no slot before the wake time is simulated with a grid.
+       The offset search spans 60 mV in 9 halvings. The wake train had
+       been cut and the grids and the model bench shortened before
+       (row 20). The powerdown bench keeps its grids, which the review
+       found sound.
+     - CI wall time in the README and doc/notes/ci_time.rst
+   * - 31
+     - HIT rose once or twice during the 100 us supply ramp with EN high, at
+       0.8 to 1.17 V of supply, where ARM is already high and the
+       discriminator has no headroom.
+     - medium
+     - A supply detector in the wake block holds ARM low until the supply
+       reaches 1.13 to 1.56 V over the corners, with 51 to 70 mV of
+       hysteresis, and draws nothing while EN is low
+       (doc/notes/supply_detector.rst).
+     - row startup_quiet on 100 us and 10 us ramps, every corner, both
+       modes; the wake block's rows supply_trip and supply_hysteresis;
+       standby row

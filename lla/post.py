@@ -21,7 +21,7 @@ def show(name, value):
 
 
 # Widest bracket that the offset bench's search may end with
-OFFSET_RESOLUTION = 0.12e-3
+OFFSET_RESOLUTION = 0.25e-3
 
 
 # Threshold over the FOUT baseline of a channel at the limits of the offset rows: VTH 20 mV over
@@ -120,17 +120,18 @@ def loop_bench(folder, vdd):
     show("phase_margin_deg", margin)
 
 
-STARTUP_RAMPS = {"100us": "startup.txt", "10us": "startup_10us.txt"}
+# The slow ramp is followed by three EN dips, each with its pulse; the fast one stops after its first pulse
+STARTUP_RAMPS = {"100us": ("startup.txt", 4), "10us": ("startup_10us.txt", 1)}
 
 
-def startup_ramp(folder, name, vdd):
+def startup_ramp(folder, name, vdd, pulses):
     """Hits and supply currents of one ramp of the startup bench, and HIT's rises before its first pulse."""
     table = read_table(folder / name)
     time, out, current = column(table, "time"), column(table, "hit_out"), -column(table, "supply_current")
     enable = column(table, "en_in")
     starts = pulse_starts(time, column(table, "sensor"))
-    if len(starts) != 4:
-        raise MeasureError(f"{name} holds {len(starts)} pulses, not four")
+    if len(starts) != pulses:
+        raise MeasureError(f"{name} holds {len(starts)} pulses, not {pulses}")
     if enable.max() < 0.9 * vdd:
         raise MeasureError(f"EN never reaches the supply in {name}")
     if enable[0] > 0.1 * vdd:
@@ -143,7 +144,7 @@ def startup_ramp(folder, name, vdd):
 
 
 def startup(folder, vdd):
-    results = {ramp: startup_ramp(folder, name, vdd) for ramp, name in STARTUP_RAMPS.items()}
+    results = {ramp: startup_ramp(folder, name, vdd, pulses) for ramp, (name, pulses) in STARTUP_RAMPS.items()}
     verdicts, currents, _ = results["100us"]
     show("hits_correct", sum(verdicts))
     show("hits_correct_10us", sum(results["10us"][0]))

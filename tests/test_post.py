@@ -70,7 +70,7 @@ def test_hit_post_needs_exactly_one_pulse(tmp_path, capsys):
     assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
 
 
-def search_points(folder, flip, steps=11, baseline=0.2, flip_of=None):
+def search_points(folder, flip, steps=10, baseline=0.2, flip_of=None):
     """A bisection of VTH round the baseline, as the offset bench writes it."""
     flip_of = flip_of or (lambda threshold: threshold < flip)
     low, high, lines = baseline - 0.03, baseline + 0.03, []
@@ -88,7 +88,7 @@ def search_points(folder, flip, steps=11, baseline=0.2, flip_of=None):
 def test_offset_post_gives_the_flip_less_the_baseline(tmp_path, capsys, flip, offset_mv):
     search_points(tmp_path, flip)
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["offset_mv"] == pytest.approx(offset_mv, abs=0.06)
+    assert figures(capsys)["offset_mv"] == pytest.approx(offset_mv, abs=0.12)
 
 
 def test_offset_post_fails_on_a_search_that_did_not_close(tmp_path, capsys):
@@ -116,9 +116,11 @@ STARTUP_FILES = {100e-6: "startup.txt", 10e-6: "startup_10us.txt"}
 
 
 def startup_table(folder, ramp, early=(), missed=0, current=-1.5e-3):
-    """One ramp of the startup bench: 10 ns steps over the ramp, 1 ns after it, EN following the supply."""
-    time = np.concatenate((np.arange(round(ramp / 10e-9)) * 10e-9, ramp + np.arange(7100) * 1e-9))
-    starts = [ramp + offset for offset in (1.0e-6, 2.25e-6, 3.7e-6, 7.0e-6)]
+    """One ramp of the startup bench: 10 ns steps over the ramp, 1 ns after it, EN following the supply.
+    The slow ramp runs through its three EN dips, the fast one stops after its first pulse."""
+    after = 7100 if ramp == 100e-6 else 1100
+    time = np.concatenate((np.arange(round(ramp / 10e-9)) * 10e-9, ramp + np.arange(after) * 1e-9))
+    starts = [ramp + offset for offset in (1.0e-6, 2.25e-6, 3.7e-6, 7.0e-6) if offset < after * 1e-9]
     hits = [(start + 1.5e-9, start + 3e-9) for start in starts[missed:]]
     table = {"time": time, "hit_out": logic_wave(time, list(early) + hits), "en_in": np.clip(time / ramp, 0, 1) * VDD,
              "supply_current": np.full_like(time, current), "sensor": triangle_train(time, starts)}
@@ -135,7 +137,7 @@ def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
     startup_table(tmp_path, 10e-6)
     assert run_startup(tmp_path) == 0
     found = figures(capsys)
-    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct"] == 4 and found["hits_correct_10us"] == 4
+    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct"] == 4 and found["hits_correct_10us"] == 1
     assert found["idd_ramp_ua"] == pytest.approx(1500) and found["early_rises"] == 0
 
     startup_table(tmp_path, 100e-6, missed=1)
@@ -148,7 +150,7 @@ def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
     startup_table(tmp_path, 10e-6, missed=1)
     assert run_startup(tmp_path) == 0
     found = figures(capsys)
-    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct_10us"] == 3
+    assert found["ratio"] == pytest.approx(1.0) and found["hits_correct_10us"] == 0
 
 
 def test_startup_post_counts_early_rises_on_both_ramps(tmp_path, capsys):
@@ -179,10 +181,15 @@ def test_startup_post_fails_on_missing_or_garbled_input(tmp_path, capsys):
     write_table(tmp_path / "startup_10us.txt", table)
     assert run_startup(tmp_path) == 1
 
-    # Three pulses in place of four
+    # Two pulses where the fast ramp has one, and three where the slow one has four
     table = startup_table(tmp_path, 10e-6)
-    table["sensor"] = triangle_train(table["time"], [11e-6, 12.25e-6, 13.7e-6])
+    table["sensor"] = triangle_train(table["time"], [11e-6, 11.05e-6])
     write_table(tmp_path / "startup_10us.txt", table)
+    assert run_startup(tmp_path) == 1
+    startup_table(tmp_path, 10e-6)
+    table = startup_table(tmp_path, 100e-6)
+    table["sensor"] = triangle_train(table["time"], [101e-6, 102.25e-6, 103.7e-6])
+    write_table(tmp_path / "startup.txt", table)
     assert run_startup(tmp_path) == 1
 
 

@@ -41,8 +41,9 @@ The table below gives each row of `signoff/channel.toml` as the whole
 2026-12-21) printed it, at tt, ss_cold, ss_hot and ff_hot in both modes. An
 earlier whole run of the same circuit, before the last changes to the
 benches' grids and steps, printed the same figures. In that run all six blocks (wake, bias, tia,
-follower, disc, inject) are extracted from their layouts (capacitance only),
-and the upper level adds its own wire estimates between blocks. The two model
+follower, disc, inject) are extracted from their layouts (capacitance only)
+and joined by the upper level's netlist; the channel drawn whole, with the
+wires between blocks, is judged in a configuration of its own (section 8). The two model
 rows compare the channel model, fitted to block simulations of the same run,
 with that channel. The datasheet, `doc/datasheet.rst`, gives every row with
 its typical figure as well.
@@ -345,8 +346,8 @@ The table gives the size of each block as signoff extracted it.
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics: wake, bias, tia, follower, disc, inject |
-| `layout/` | Magic scripts of the drawn blocks: tia, follower, bias, wake, disc, inject |
-| `netlist/channel.spice` | upper level, with the wire estimates between blocks |
+| `layout/` | Magic scripts of the drawn blocks (tia, follower, bias, wake, disc, inject), of the channel drawn whole from them (channel), and their shared drawing procedures (draw.tcl) |
+| `netlist/channel.spice` | upper level |
 | `benches/` | one ngspice deck a bench, and the shared fixture |
 | `lla/` | measurements behind the bench figures (`lla.post`, `lla.wake`, `lla.testpulse`), the walk correction (`lla.walk_correction`), the channel model (`lla.model`, its fits and its bench `lla.model_bench`), the plots, the datasheet table and the layout pictures |
 | `signoff/` | sign-off configurations of the channel and the drawn blocks, the locked rows and the pending list; `signoff/crossings/` and `signoff/calibration/` hold the crossings and the mismatch calibration, outside CI |
