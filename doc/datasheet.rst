@@ -395,7 +395,8 @@ offset per channel. ``make calibration`` runs an 11 fC sensor pulse and an
 widest of eight samples at ss_hot and ff_hot in both modes. The sensor's
 arrival spreads by 117.0 ps (sigma), and by 44.9 ps once each sample's own
 test-pulse arrival is taken off, against an aim of 5 ps (stretch rows
-arrival_mismatch and arrival_calibrated, missed). The test pulse takes off
+arrival_mismatch and arrival_calibrated, missed), in a run made before the
+discriminator's slow-mode currents were lowered and not made again. The test pulse takes off
 the discriminator's delay, but its steep FOUT hardly moves with the
 discriminator's offset, which moves the sensor's arrival by the offset over
 FOUT's slope. A threshold trimmed per channel from the s-curves would take
@@ -471,11 +472,11 @@ extracted. The table gives their size as signoff extracted it.
      - 3730 um2
      - 422 fF
    * - wake
-     - 2579 um2
-     - 268 fF
+     - 3668 um2
+     - 377 fF
    * - disc
      - 1991 um2
-     - 355 fF
+     - 358 fF
    * - inject
      - 1554 um2
      - 96 fF
@@ -491,6 +492,66 @@ extracted. The table gives their size as signoff extracted it.
 .. image:: plots/disc_layout.png
 
 .. image:: plots/inject_layout.png
+
+The channel is also drawn whole (``layout/channel.tcl``) from the six built
+blocks, joined with plain paint and vias, with IN kept short and away from
+every logic line and the bias lines between VSS tracks. Its own
+configuration (``signoff/channel_drawn.toml``) checks DRC, LVS, the LEF that
+Magic writes, and a correct hit on 8 fC at every corner in both modes with
+the whole channel extracted, coupling between nets included. The cell is
+223.24 um by 120.52 um. The table gives the pin placement for integration,
+from the cell's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Position
+     - Metal
+   * - VDD
+     - top and bottom
+     - trunks at x 2.30 to 3.80 um and 219.44 to 220.94 um
+     - metal4
+   * - VSS
+     - top and bottom
+     - trunks at x 0 to 1.50 um and 221.74 to 223.24 um
+     - metal4
+   * - IN
+     - left
+     - y 37.51 um
+     - metal3
+   * - VCAL
+     - left
+     - y 3.91 um
+     - metal3
+   * - CAL
+     - bottom
+     - x 49.96 um
+     - metal4
+   * - EN
+     - bottom
+     - x 54.59 um
+     - metal4
+   * - SPEED
+     - bottom
+     - x 61.49 um
+     - metal4
+   * - VTH
+     - top
+     - x 118.61 um
+     - metal4
+   * - HIT
+     - right
+     - y 52.24 um
+     - metal3
+
+The supplies are fourth-metal trunks at both side edges joined by
+fifth-metal straps, which a pixel matrix can strap over. The extraction holds
+1850 fF of wiring. No capacitor joins IN to HIT, ARM, SLEEP, FAST, EN, SPEED
+or CAL, and IN couples to the injection node by 1.89 fF.
+
+.. image:: plots/channel_layout.png
 
 12. Special cases
 =================
@@ -523,12 +584,11 @@ faults.
 
 The list below is signoff/pending, which CI prints.
 
-- HIT during a slow supply ramp (row startup_quiet): with EN high through a
-  100 us ramp, HIT rises once or twice at a supply of 0.8 to 1.17 V, where
-  ARM is already high and the discriminator's first stages have no headroom.
-  Three attempts inside the discriminator are recorded (doc/attempts/), and
-  a detector that holds ARM low until the supply reaches about 1.3 V is the
-  fix that remains (doc/notes/supply_ramp.rst).
+- Mean offset (row offset_mean): the discriminator's trip sits below its
+  third stage's balance, so the mean offset is +2.4 to +9.5 mV over the
+  corners and modes and a channel fires up to that much below VTH. A trip
+  stage matched to the third stage's mirror centred it within 2 mV but cost
+  both delay rows and the 6 fC hit (doc/attempts/offset_mean_1.rst).
 - Bias-line noise (stretch row bias_noise_share): the bias block carries
   22 to 32% of the FOUT noise power. VBP_TIA is filtered; the VBN and
   VCAS lines and the reference core are not.

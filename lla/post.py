@@ -37,19 +37,25 @@ def level_of(vdd):
 # Benches
 # ----------------------------------------------------------------------------
 
-def hit(folder, vdd):
-    table = read_table(folder / "hit.txt")
-    time, out, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
-    start = one_pulse(time, column(table, "sensor"), "the hit bench")
+def show_hit(time, out, fout, threshold, start, vdd):
+    """Prints whether the pulse at start is hit correctly, FOUT's peak and overdrive, and the arrival."""
     correct, arrival = rules.hit_correct(time, out, start, level_of(vdd))
     baseline = value_at(time, fout, start)
-    threshold = value_at(time, column(table, "vth_in"), start)
     _, pulse = window(time, fout, start, start + rules.RELEASE)
     show("correct", int(correct))
     show("peak_mv", (pulse.max() - baseline) * 1e3)
     show("overdrive_mv", (pulse.max() - threshold) * 1e3)
     if arrival is not None:
         show("arrival_ns", arrival * 1e9)
+    return correct
+
+
+def hit(folder, vdd):
+    table = read_table(folder / "hit.txt")
+    time, out, fout = column(table, "time"), column(table, "hit_out"), column(table, "fout")
+    start = one_pulse(time, column(table, "sensor"), "the hit bench")
+    threshold = value_at(time, column(table, "vth_in"), start)
+    correct = show_hit(time, out, fout, threshold, start, vdd)
     delay, tot_error = rules.discriminator_timing(time, out, fout, threshold, start, level_of(vdd))
     if correct and delay is not None:
         show("disc_delay_ps", delay * 1e12)
@@ -81,13 +87,7 @@ def drawn_hit(folder, vdd):
         raise MeasureError(f"VTH stands {(threshold - baseline) * 1e3:.3g} mV over FOUT, "
                            f"not about {DRAWN_OFFSET * 1e3:.3g}")
 
-    correct, arrival = rules.hit_correct(time, out, start, level_of(vdd))
-    _, pulse = window(time, fout, start, start + rules.RELEASE)
-    show("correct", int(correct))
-    show("peak_mv", (pulse.max() - baseline) * 1e3)
-    show("overdrive_mv", (pulse.max() - threshold) * 1e3)
-    if arrival is not None:
-        show("arrival_ns", arrival * 1e9)
+    show_hit(time, out, fout, threshold, start, vdd)
 
 
 def jitter(folder, vdd):

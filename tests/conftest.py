@@ -36,6 +36,12 @@ def triangle_train(time, starts, peak=15e-6, rise=455e-12, fall=1010e-12):
     return current
 
 
+def printed(capsys):
+    """The 'name = number' lines that a post printed, as a dict."""
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 def write_table(path, columns):
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])

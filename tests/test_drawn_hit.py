@@ -5,19 +5,11 @@
 import numpy as np
 import pytest
 
-from conftest import VDD, logic_wave, triangle_train, write_table
+from conftest import VDD, logic_wave, printed, triangle_train, write_table
 from lla import post
 
 PULSE = 1.1e-6
 PEAK  = 15e-6 * 8 / 11
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
 
 
 def drawn_table(folder, highs, peak=PEAK, offset=0.02):
@@ -35,7 +27,7 @@ def run(folder):
 def test_a_clean_hit_is_correct(tmp_path, capsys):
     drawn_table(tmp_path, [(PULSE + 1.3e-9, PULSE + 2.5e-9)])
     assert run(tmp_path) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["correct"] == 1
     assert found["peak_mv"] == pytest.approx(40, abs=0.5)
     assert found["overdrive_mv"] == pytest.approx(20, abs=0.5)
@@ -52,7 +44,7 @@ def test_a_clean_hit_is_correct(tmp_path, capsys):
 def test_a_missing_or_false_hit_is_not_correct(tmp_path, capsys, highs):
     drawn_table(tmp_path, highs)
     assert run(tmp_path) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["correct"] == 0
     if not highs:
         assert "arrival_ns" not in found

@@ -5,16 +5,8 @@
 import numpy as np
 import pytest
 
-from conftest import VDD, logic_wave, triangle_train, write_table
+from conftest import VDD, logic_wave, printed, triangle_train, write_table
 from lla import post
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
 
 
 def hit_table(folder, highs, pulse=1.1e-6):
@@ -27,7 +19,7 @@ def hit_table(folder, highs, pulse=1.1e-6):
 def test_hit_post_prints_a_correct_hit(tmp_path, capsys):
     hit_table(tmp_path, [(1.1e-6 + 1.3e-9, 1.1e-6 + 2.5e-9)])
     assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["correct"] == 1
     assert found["peak_mv"] == pytest.approx(55, abs=0.5)
     assert found["arrival_ns"] == pytest.approx(1.325, abs=0.02)
@@ -42,7 +34,7 @@ def test_hit_post_prints_a_correct_hit(tmp_path, capsys):
 def test_hit_post_times_the_discriminator(tmp_path, capsys, high_from, high_to, delay_ps, tot_error_ns):
     hit_table(tmp_path, [(1.1e-6 + high_from, 1.1e-6 + high_to)])
     assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["disc_delay_ps"] == pytest.approx(delay_ps, abs=3)
     assert found["tot_error_ns"] == pytest.approx(tot_error_ns, abs=0.005)
 
@@ -50,7 +42,7 @@ def test_hit_post_times_the_discriminator(tmp_path, capsys, high_from, high_to, 
 def test_hit_post_prints_a_false_hit_as_incorrect(tmp_path, capsys):
     hit_table(tmp_path, [(0.5e-6, 0.5e-6 + 1e-9), (1.1e-6 + 1.3e-9, 1.1e-6 + 2.5e-9)])
     assert post.main(["hit", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["correct"] == 0
+    assert printed(capsys)["correct"] == 0
 
 
 def test_post_fails_on_missing_or_garbled_input(tmp_path, capsys):
@@ -88,7 +80,7 @@ def search_points(folder, flip, steps=10, baseline=0.2, flip_of=None):
 def test_offset_post_gives_the_flip_less_the_baseline(tmp_path, capsys, flip, offset_mv):
     search_points(tmp_path, flip)
     assert post.main(["offset", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["offset_mv"] == pytest.approx(offset_mv, abs=0.12)
+    assert printed(capsys)["offset_mv"] == pytest.approx(offset_mv, abs=0.12)
 
 
 def test_offset_post_fails_on_a_search_that_did_not_close(tmp_path, capsys):
@@ -136,20 +128,20 @@ def test_startup_post_withholds_the_ratio_after_a_missed_hit(tmp_path, capsys):
     startup_table(tmp_path, 100e-6)
     startup_table(tmp_path, 10e-6)
     assert run_startup(tmp_path) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["ratio"] == pytest.approx(1.0) and found["hits_correct"] == 4 and found["hits_correct_10us"] == 1
     assert found["idd_ramp_ua"] == pytest.approx(1500) and found["early_rises"] == 0
 
     startup_table(tmp_path, 100e-6, missed=1)
     assert run_startup(tmp_path) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert "ratio" not in found and found["hits_correct"] == 3
 
     # A miss on the fast ramp alone leaves the ratio, which the slow ramp gives
     startup_table(tmp_path, 100e-6)
     startup_table(tmp_path, 10e-6, missed=1)
     assert run_startup(tmp_path) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["ratio"] == pytest.approx(1.0) and found["hits_correct_10us"] == 0
 
 
@@ -157,7 +149,7 @@ def test_startup_post_counts_early_rises_on_both_ramps(tmp_path, capsys):
     startup_table(tmp_path, 100e-6, early=[(58e-6, 58.2e-6)])
     startup_table(tmp_path, 10e-6, early=[(5.0e-6, 5.1e-6), (6.0e-6, 6.05e-6)])
     assert run_startup(tmp_path) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["early_rises"] == 3
     assert found["early_rises_100us"] == 1 and found["early_rises_10us"] == 2
     assert found["hits_correct"] == 4 and found["ratio"] == pytest.approx(1.0)
@@ -165,7 +157,7 @@ def test_startup_post_counts_early_rises_on_both_ramps(tmp_path, capsys):
     startup_table(tmp_path, 100e-6, early=[(20e-6, 20.1e-6), (40e-6, 40.1e-6), (60e-6, 60.1e-6)])
     startup_table(tmp_path, 10e-6)
     assert run_startup(tmp_path) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["early_rises"] == 3 and found["early_rises_100us"] == 3 and found["early_rises_10us"] == 0
 
 
@@ -221,7 +213,7 @@ def jitter_tables(folder, density=20e-9):
 def test_jitter_post_gives_noise_over_slope_and_rices_rate(tmp_path, capsys):
     jitter_tables(tmp_path)
     assert post.main(["jitter", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     rms = 20e-9 * np.sqrt(1e10 - 1e5)
     assert found["noise_uv"] == pytest.approx(rms * 1e6, rel=1e-3)
     assert found["slope_mv_per_ps"] == pytest.approx(0.05, rel=1e-3)
@@ -242,17 +234,17 @@ def test_jitter_post_fails_without_its_noise(tmp_path, capsys):
 def test_noise_share_of_known_contributions(tmp_path, capsys):
     noise_devices(tmp_path)
     assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["bias_share_pct"] == pytest.approx(36.0)
     assert found["tia_share_pct"] == pytest.approx(64.0)
     assert found["noise_uv"] == pytest.approx(500.0)
     assert found["inject_share_pct"] == 0
     noise_devices(tmp_path, bias=4e-4, tia=3e-4)
     assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["bias_share_pct"] == pytest.approx(64.0)
+    assert printed(capsys)["bias_share_pct"] == pytest.approx(64.0)
     noise_devices(tmp_path, bias=3e-4, tia=3e-4, inject=1e-4)
     assert post.main(["noise", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["inject_share_pct"] == pytest.approx(100 / 19)
+    assert printed(capsys)["inject_share_pct"] == pytest.approx(100 / 19)
 
 
 def test_noise_share_fails_on_bad_input(tmp_path, capsys):
@@ -308,7 +300,7 @@ def walk_table(folder, missed=(), split=(), noise=True, fine=5e-12):
 def test_walk_post_gives_hits_walk_and_correction(tmp_path, capsys):
     walk_table(tmp_path)
     assert post.main(["walk", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["hits_correct"] == 11
     assert found["correct_6fc"] == 1 and found["correct_8fc"] == 1
     assert found["arrival_8fc_ns"] == pytest.approx(1.2, abs=0.002)
@@ -328,7 +320,7 @@ def test_walk_post_gives_hits_walk_and_correction(tmp_path, capsys):
 def test_walk_post_counts_misses_and_split_large_hits(tmp_path, capsys):
     walk_table(tmp_path, missed=(10,), split=(400,))
     assert post.main(["walk", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["hits_correct"] == 10
     assert found["correct_10fc"] == 0 and found["correct_8fc"] == 1
     assert "residual_walk_ps" not in found and "resolution_ratio" not in found
@@ -363,12 +355,12 @@ def arm_tables(folder, arm_widths, hit_widths, over=True):
 def test_arm_post_gives_the_shortest_arm_pulse_and_counts_runts(tmp_path, capsys):
     arm_tables(tmp_path, [2e-9, 3e-9, 3e-9, 3e-9], [None, 0.5e-9, 2e-9, None])
     assert post.main(["arm", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["arm_pulse_ns"] == pytest.approx(1.95, abs=0.01)
     assert found["hit_runts"] == 1
     arm_tables(tmp_path, [3e-9, 3e-9, 3e-9, 2e-9], [None, None, None, None])
     assert post.main(["arm", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["arm_pulse_ns"] == pytest.approx(1.95, abs=0.01)
     assert found["hit_runts"] == 0
 
@@ -386,14 +378,14 @@ def test_powerdown_post_counts_edges_and_hits(tmp_path, capsys):
     table = {"time": time, "hit_out": logic_wave(time, highs), "en_in": enable, "sensor": triangle_train(time, starts)}
     write_table(tmp_path / "powerdown.txt", table)
     assert post.main(["powerdown", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert (found["false_edges"], found["flight_rises"], found["hits_correct"]) == (0, 1, 2)
     assert found["high_after_fall_ns"] == pytest.approx(0.25, abs=0.01)
 
     table["hit_out"] = logic_wave(time, highs[1:])
     write_table(tmp_path / "powerdown.txt", table)
     assert post.main(["powerdown", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    assert figures(capsys)["hits_correct"] == 1
+    assert printed(capsys)["hits_correct"] == 1
 
     del table["en_in"]
     write_table(tmp_path / "powerdown.txt", table)
@@ -416,12 +408,12 @@ MODE_HITS = [(101e-9, 102e-9), (601e-9, 602e-9), (1401e-9, 1402e-9)]
 def test_mode_post_counts_hits_flights_and_switching(tmp_path, capsys):
     mode_table(tmp_path, MODE_HITS + [(200.5e-9, 202.6e-9)])
     assert post.main(["mode", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert (found["false_hits"], found["missed_hits"], found["flight_rises"], found["fast_switched_armed"]) == (0, 0, 1, 0)
 
     mode_table(tmp_path, MODE_HITS[1:] + [(200.5e-9, 201e-9), (201.5e-9, 202.6e-9), (250e-9, 251e-9)], fast_edge=201e-9)
     assert post.main(["mode", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
-    found = figures(capsys)
+    found = printed(capsys)
     assert (found["false_hits"], found["missed_hits"], found["flight_rises"], found["fast_switched_armed"]) == (1, 1, 2, 1)
 
 

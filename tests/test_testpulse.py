@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import VDD, logic_wave, triangle_train
+from conftest import VDD, logic_wave, printed, triangle_train
 from lla import testpulse
 from lla.waveform import MeasureError
 
@@ -64,14 +64,9 @@ def table(extra_highs=(), drop=(), charge=11e-15, cinj_sign=1):
             "sensor": triangle_train(time, SENSOR), "cinj_current": current, "ref_current": reference}
 
 
-def figures(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-
-
 def test_a_clean_run_gives_its_hits_charge_and_no_false_edge(capsys):
     testpulse.judge(table(), VDD, CINJ, calibration=False)
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["sensor_correct"] == 1 and found["tp_correct"] == 1
     assert found["sensor_arrival_ps"] == pytest.approx(1200, abs=2)
     assert found["tp_arrival_ps"] == pytest.approx(900, abs=2)
@@ -87,29 +82,29 @@ def test_a_clean_run_gives_its_hits_charge_and_no_false_edge(capsys):
 
 def test_half_the_charge_or_the_wrong_sign_is_a_charge_error(capsys):
     testpulse.judge(table(charge=12.1e-15 / 2), VDD, CINJ, calibration=False)
-    assert figures(capsys)["tp_charge_error_pct"] == pytest.approx(50, abs=1)
+    assert printed(capsys)["tp_charge_error_pct"] == pytest.approx(50, abs=1)
     testpulse.judge(table(charge=12.1e-15 * 2), VDD, CINJ, calibration=False)
-    assert figures(capsys)["tp_charge_error_pct"] == pytest.approx(100, abs=1)
+    assert printed(capsys)["tp_charge_error_pct"] == pytest.approx(100, abs=1)
     testpulse.judge(table(charge=12.1e-15, cinj_sign=-1), VDD, CINJ, calibration=False)
-    assert figures(capsys)["tp_charge_error_pct"] == pytest.approx(200, abs=2)
+    assert printed(capsys)["tp_charge_error_pct"] == pytest.approx(200, abs=2)
 
 
 def test_a_hit_on_the_return_edge_and_a_missed_flight_are_counted(capsys):
     testpulse.judge(table(extra_highs=[(305e-9, 306e-9)], drop=(4100e-9,)), VDD, CINJ, calibration=False)
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["false_edges"] == 1 and found["missed_hits"] == 1
 
 
 def test_a_second_rise_for_one_pulse_is_a_false_edge(capsys):
     testpulse.judge(table(extra_highs=[(4000e-9 + 5e-9, 4000e-9 + 6e-9)]), VDD, CINJ, calibration=False)
-    assert figures(capsys)["false_edges"] == 1
+    assert printed(capsys)["false_edges"] == 1
 
 
 def test_the_calibration_run_gives_the_arrivals_alone(capsys):
     columns = table()
     inside = columns["time"] <= 230e-9
     testpulse.judge({name: value[inside] for name, value in columns.items()}, VDD, CINJ, calibration=True)
-    found = figures(capsys)
+    found = printed(capsys)
     assert found["calibrated_arrival_ps"] == pytest.approx(300, abs=3)
     assert "false_edges" not in found
 

@@ -37,77 +37,84 @@ below is judged with all six blocks extracted.
 ## 1. Results
 
 The table below gives each row of `signoff/channel.toml` as the whole
-`signoff run signoff/channel.toml` of the last clean-clone CI run (section 2,
-2026-12-21) printed it, at tt, ss_cold, ss_hot and ff_hot in both modes. An
-earlier whole run of the same circuit, before the last changes to the
-benches' grids and steps, printed the same figures. In that run all six blocks (wake, bias, tia,
-follower, disc, inject) are extracted from their layouts (capacitance only)
-and joined by the upper level's netlist; the channel drawn whole, with the
-wires between blocks, is judged in a configuration of its own (section 8). The two model
-rows compare the channel model, fitted to block simulations of the same run,
-with that channel. The datasheet, `doc/datasheet.rst`, gives every row with
-its typical figure as well.
+`signoff run signoff/channel.toml` of `make test` at commit cb1d293
+(2026-12-22) printed it, at tt, ss_cold, ss_hot and ff_hot in both modes. The
+clean-clone CI run of section 2, after three cuts to the startup, arm and
+offset benches, ended the same way. In that run all six blocks (wake, bias,
+tia, follower, disc, inject) are extracted from their layouts (capacitance
+only) and joined by the upper level's netlist. The channel drawn whole, with
+the wires between blocks, is judged in a configuration of its own
+(section 8). The two model rows compare the channel model, fitted to block
+simulations of the same run, with that channel. The datasheet,
+`doc/datasheet.rst`, gives every row with its typical figure as well.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Correct hit on 11 fC, typical corner | 1 | 1 | tt, slow | met |
 | Correct hit on 11 fC, every corner | 1 | 1 | tt, slow | met |
-| Fast-mode jitter at 11 fC | 30 ps | 6 ps | ff_hot, fast | met |
-| Slow-mode jitter at 11 fC | 60 ps | 6.57 ps | ff_hot, slow | met |
-| Fast-mode supply power | 5 mW | 3.82 mW | tt, fast | met |
-| Slow-mode supply power | 1.5 mW | 1.47 mW | tt, slow | met |
+| Fast-mode jitter at 11 fC | 30 ps | 6.17 ps | ff_hot, fast | met |
+| Slow-mode jitter at 11 fC | 60 ps | 6.77 ps | ff_hot, slow | met |
+| Fast-mode supply power | 5 mW | 3.8 mW | tt, fast | met |
+| Slow-mode supply power | 1.5 mW | 1.34 mW | tt, slow | met |
 | Standby supply current, EN low | 2 uA | 0.462 uA | ff_hot, fast | met |
 | Enable to first correct hit on 11 fC | 1000 ns | 175 ns | ss_cold, slow | met |
-| Discriminator offset sigma, untrimmed | 5 mV | 4.51 mV | ff_hot, fast | met |
-| TIA loop phase margin | 45 deg | 49.5 deg | ss_cold, slow, -20 | met |
-| Supply current after a slow supply ramp over that after an enable | 0.95 to 1.05 | 1 | ff_hot, fast | met |
-| Model against transistors, follower peak at 11 fC | 10 % | 4.09 % | ss_hot, slow | met |
+| Discriminator offset sigma, untrimmed | 5 mV | 3.55 mV | ss_cold, slow | met |
+| TIA loop phase margin | 45 deg | 50.6 deg | ss_cold, slow, -20 | met |
+| Supply current after a slow supply ramp over that after an enable | 0.95 to 1.05 | 1 | tt, slow | met |
+| Model against transistors, follower peak at 11 fC | 10 % | 3.81 % | ss_hot, slow | met |
 | Enable to first correct hit on 11 fC (stretch) | 200 ns | 175 ns | ss_cold, slow | met |
-| Follower peak linearity up to 30 fC (stretch) | 5 % | 3.28 % | ss_hot, slow | met |
+| Follower peak linearity up to 30 fC (stretch) | 5 % | 3.02 % | ss_hot, slow | met |
 | No false HIT when SPEED toggles with EN high and VTH follows by its deadline (own) | 0 | 0 | tt, slow | met |
 | A correct hit after each SPEED change with EN high (own) | 0 | 0 | tt, slow | met |
-| Share of the bias block in the FOUT noise power (own, stretch) | 10 % | 32.1 % | ff_hot, fast | missed |
+| Share of the bias block in the FOUT noise power (own, stretch) | 10 % | 34.3 % | ff_hot, fast | missed |
+| Mean discriminator offset over the mismatch samples (own) | -2 to 2 mV | 9.49 mV | ff_hot, fast | missed, pending |
+| Slow-mode supply power, with margin under the limit (own) | 1.35 mW | 1.34 mW | tt, slow | met |
+| Noise crossings of the 3-sigma channel's threshold, Rice's formula on the FOUT density (own, stretch) | 1000 Hz | 719 Hz | ff_hot, fast | met |
 | TIA transimpedance fitted by the channel model, within a quarter of Rf (own) | 3.75 to 6.25 kOhm | 4.15 kOhm | ff_hot, slow | met |
 | Correct hit on 8 fC, same pulse shape (own) | 1 | 1 | tt, slow | met |
 | Correct hit on 6 fC, same pulse shape (own, stretch) | 1 | 1 | tt, slow | met |
 | One correct hit on each of the eleven charges of the walk train, 6 to 40 fC (own) | 11 | 11 | tt, slow | met |
-| Arrival after the walk correction, peak to peak over the charges left out of the fit (own) | 10 ps | 5.48 ps | ss_cold, slow | met |
+| Arrival after the walk correction, peak to peak over the charges left out of the fit (own) | 10 ps | 6.2 ps | ss_cold, slow | met |
 | Corrected time resolution at 11 fC over the arrival jitter (own) | 1.5 | 1.3 | ss_cold, fast | met |
 | Charges of 50, 100, 200, 400, 700 and 1000 fC in one train that give exactly one HIT edge (own) | 6 | 6 | tt, slow | met |
-| Discriminator delay at 11 fC, fast mode (own) | 400 ps | 385 ps | ss_cold, fast | met |
-| Discriminator delay at 11 fC, slow mode (own) | 600 ps | 563 ps | ss_cold, slow | met |
-| HIT width less FOUT's time above VTH at 11 fC (own, stretch) | -1 to 1 ns | 0.878 ns | ss_hot, fast | met |
+| Discriminator delay at 11 fC, fast mode (own) | 400 ps | 382 ps | ss_cold, fast | met |
+| Discriminator delay at 11 fC, slow mode (own) | 600 ps | 579 ps | ss_cold, slow | met |
+| HIT width less FOUT's time above VTH at 11 fC (own, stretch) | -1 to 1 ns | 0.875 ns | ss_hot, fast | met |
 | Correct hit on an 11 fC test pulse at rest (own) | 1 | 1 | tt, slow | met |
-| Charge through CINJ against CINJ times VCAL (own) | 10 % | 6.74 % | ff_hot, fast | met |
+| Charge through CINJ against CINJ times VCAL (own) | 10 % | 6.75 % | ff_hot, fast | met |
 | HIT rises that answer no sensor pulse or CAL rise, CAL edges at rest and in flight (own) | 0 | 0 | tt, slow | met |
 | Sensor pulses and test pulses without a hit, CAL edges at rest and in flight (own) | 0 | 0 | tt, slow | met |
-| Share of the inject block in the FOUT noise power (own) | 10 % | 0.00104 % | ss_hot, fast | met |
+| Share of the inject block in the FOUT noise power (own) | 10 % | 0.000992 % | ss_hot, fast | met |
 | Follower sink VDS less VDSAT at the idle operating point (own) | 50 mV | 67.4 mV | ss_hot, slow | met |
-| Shortest ARM pulse when SPEED changes at the end of SETTLE (own) | 1 ns | 3.36 ns | ff_hot, slow | met |
+| Shortest ARM pulse when SPEED changes at the end of SETTLE (own) | 1 ns | 3.71 ns | ff_hot, fast | met |
 | HIT pulses under 1 ns when SPEED changes at the end of SETTLE with FOUT over VTH (own) | 0 | 0 | tt, slow | met |
 | HIT rises that answer no sensor pulse, across EN falls and rises at rest and in flight (own) | 0 | 0 | tt, slow | met |
 | HIT rises for a 40 fC pulse in flight at an EN fall, up to the next EN rise (own) | 1 | 1 | tt, slow | met |
-| Time HIT stays high after EN falls with a pulse in flight (own) | 5 ns | 1.44 ns | ss_cold, fast | met |
+| Time HIT stays high after EN falls with a pulse in flight (own) | 5 ns | 1.41 ns | ss_cold, fast | met |
 | Correct hits on the 11 fC pulses away from the EN edges of the powerdown bench (own) | 2 | 2 | tt, slow | met |
 | HIT rises for a 40 fC pulse in flight at a SPEED edge with EN high (own) | 1 | 1 | tt, slow | met |
 | Edges of the discriminator's FAST select while ARM is high (own) | 0 | 0 | tt, slow | met |
-| HIT rises before the first pulse of the startup bench, supply ramp with EN high (own) | 0 | 2 | ss_cold, fast | missed |
+| HIT rises before the first pulse of the startup bench, supply ramp with EN high (own) | 0 | 0 | tt, slow | met |
 
 The walk train gives HIT's arrival and width for eleven charges from 6 to
-40 fC in one run. The walk from 8 to 40 fC is 275 ps (ff_hot, fast) to 513 ps (ss_hot, slow). Corrected from
-HIT's width with a cubic w(T) fitted on six of the charges, the arrival of
-the other five spreads by 0.15 ps (ss_hot and ff_hot, fast) to 5.48 ps
-(ss_cold, slow), and the corrected resolution at
-11 fC is 1.20 to 1.30 times the arrival jitter (datasheet, section 8). The
-offset samples of the 30-sample row have a mean of +1.2 mV (ss_cold, slow) to +9.5 mV (ff_hot, fast) over the
-corners and modes (the mean is positive where HIT fires below VTH).
+40 fC in one run. The walk from 8 to 40 fC is 275 ps (ff_hot, fast) to
+506 ps (ss_cold, slow). Corrected from HIT's width with a cubic w(T) fitted
+on six of the charges, the arrival of the other five spreads by 0.04 ps
+(ff_hot, fast) to 6.20 ps (ss_cold, slow), and the corrected resolution at
+11 fC is 1.21 to 1.30 times the arrival jitter (datasheet, section 8). The
+offset samples of the 30-sample row have a mean of +2.4 mV (ss_cold, slow) to
++9.5 mV (ff_hot, fast) over the corners and modes, positive where HIT fires
+below VTH, so the row offset_mean is missed and stands in signoff/pending
+(section 6).
 
 The test pulse's charge, the current through CINJ and its extracted fringe,
-is 4.9 to 6.7 % above a kit MIM of CINJ's drawn size stepped by the same
+is 4.9 to 6.8 % above a kit MIM of CINJ's drawn size stepped by the same
 VCAL, the fringe being the difference (datasheet, section 9). Over 30
 mismatch samples at ss_hot in slow mode (`make calibration`, outside CI), the
 11 fC arrival spreads by 117.0 ps (sigma), and by 44.9 ps once each sample's
-own test-pulse arrival is taken off, against a stretch aim of 5 ps. The test
+own test-pulse arrival is taken off, against a stretch aim of 5 ps. That run
+was made before the discriminator's slow-mode currents were lowered and was
+not made again. The test
 pulse takes off the discriminator's delay but not its offset
 (`doc/notes/arrival_calibration.rst`).
 
@@ -119,28 +126,33 @@ from the extracted layout. Each ended in SIGNOFF PASS, with the figures below.
 | tia | TOUT peak on 11 fC, kit-resistor bias, follower input as load | 38 mV | 45.9 mV (ff_hot, slow) | 0 errors | match | 653 um2 |
 | follower | bandwidth from IN to OUT, discriminator input as load | 0.4 GHz | 0.578 GHz (ss_hot, slow) | 0 errors | match | 490 um2 |
 | bias | discriminator tail unit current after a 2 us supply ramp | 5 to 20 uA | 7.69 uA (ss_cold, fast) | 0 errors | match | 3730 um2 |
-| wake | SETTLE length from EN to ARM, next stages as load | 70 to 200 ns | 98.5 ns (ff_hot, slow) | 0 errors | match | 2579 um2 |
+| wake | SETTLE length from EN to ARM, next stages as load | 70 to 200 ns | 98.8 ns (ff_hot, slow) | 0 errors | match | 3668 um2 |
+| wake | supply at which ARM rises, EN following a 100 us ramp | 1.05 to 1.60 V | 1.56 V (ss_cold, slow) | | | |
+| wake | rising less falling supply trip of ARM | 20 mV | 50.7 mV (ss_cold, fast) | | | |
 | disc | delay from INP crossing INN to OUT, 0.1 mV/ps ramp, fast | 400 ps | 382 ps (ss_hot, fast) | 0 errors | match | 1991 um2 |
-| disc | delay from INP crossing INN to OUT, 0.1 mV/ps ramp, slow | 600 ps | 530 ps (ss_hot, slow) | 0 errors | match | 1991 um2 |
+| disc | delay from INP crossing INN to OUT, 0.1 mV/ps ramp, slow | 600 ps | 548 ps (ss_hot, slow) | | | |
 | inject | charge at VCAL = 1 V against a kit MIM of CINJ's drawn size | -10 to 10 % | 6.86 % (ff_hot) | 0 errors | match | 1554 um2 |
+| channel drawn whole | correct hit on 8 fC, whole channel extracted with its wires | 1 | 1 at every corner and mode | 0 errors | match | 26905 um2 |
 
 Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints. Only a run whose last line is SIGNOFF PASS
 is signed off. The whole run of the channel above ended in SIGNOFF OPEN, with
-one open row, the one in signoff/pending: HIT still rises once or twice during
-a 100 us supply ramp with EN high, at a supply of 0.8 to 1.17 V where ARM is
-already high and the discriminator's first stages have no headroom (row
-startup_quiet, `doc/notes/supply_ramp.rst`). Three attempts inside the
-discriminator are recorded in `doc/attempts/`, and a supply or headroom
-detector in the wake block is the fix that remains. The stretch row on the
-bias block's noise share is missed as well. In that run both planted circuit
-faults were caught. The start-up device left out of the bias block failed the
-start_up row, and Rf drawn at half its length in the TIA's schematic and
-layout failed the tia_transimpedance row, whose fitted transimpedance comes
-from the first step of the channel model alone (bench `front`). In the blocks'
-own runs, the same start-up fault fails the bias block's tail_unit_current row,
-a via left out of the follower's layout fails LVS, and so does a via left out
-of the inject block's hold resistor.
+one open row, the one in signoff/pending: the discriminator's trip sits below
+its third stage's balance, so the mean offset is +2.4 to +9.5 mV (row
+offset_mean). A trip stage matched to the third stage's mirror centred it
+within 2 mV but cost 70 to 120 ps of delay, both delay rows and the 6 fC hit,
+so it was not kept (`doc/attempts/offset_mean_1.rst`). HIT no longer rises
+during supply ramps of 100 us or 10 us with EN high (row startup_quiet): a
+supply detector in the wake block holds ARM low until the supply reaches
+1.13 to 1.56 V over the corners (`doc/notes/supply_detector.rst`). The
+stretch row on the bias block's noise share is missed as well. In that run
+both planted circuit faults were caught. The start-up device left out of the
+bias block failed the start_up row, and Rf drawn at half its length in the
+TIA's schematic and layout failed the tia_transimpedance row, whose fitted
+transimpedance comes from the first step of the channel model alone (bench
+`front`). In the blocks' own runs, the same start-up fault fails the bias
+block's tail_unit_current row, a via left out of the follower's layout fails
+LVS, and so does a via left out of the inject block's hold resistor.
 
 The channel model (`lla/model.py`) predicts the jitter, time walk and HIT's
 width from 2 to 40 fC that CI does not simulate, and gives the walk
@@ -158,9 +170,10 @@ The channel at the typical corner, every bench, with its figures:
     make typical
 
 `signoff sim` holds every row at tt alone and reads no pending list, so this
-ends in a make error while the open row startup_quiet (section 1) is missed at
+ends in a make error while the open row offset_mean (section 1) is missed at
 tt. Every other row is met there except the stretch row bias_noise_share,
-which is missed at every corner and gates nothing.
+which is missed at every corner and gates nothing. Each wake run takes about
+two minutes of its 20-minute limit.
 
 The unit tests and every sign-off configuration in `signoff/`, whole (this is
 what CI runs):
@@ -298,9 +311,10 @@ the FOUT noise density that the jitter figure integrates.
 ## 8. Drawn blocks
 
 Each block is drawn by one Magic script (`layout/`), which places the kit's own
-device generators and wires them with plain paint and vias. `make layout`
-writes the GDS to `build/layout`. Every port is labelled on metal in the top
-cell, and each block has its substrate and well rings tied inside.
+device generators and wires them with plain paint and vias. The scripts share
+one file of drawing procedures (`layout/draw.tcl`). `make layout` writes the
+GDS to `build/layout`. Every port is labelled on metal in the top cell, and
+each block has its substrate and well rings tied inside.
 
 - tia: the input device has a dummy finger at each end and its own substrate
   ring, Rf is a straight res_high_po strip between two dummy strips, Cf is a
@@ -314,7 +328,8 @@ cell, and each block has its substrate and well rings tied inside.
   the mirrors and resistors as unit arrays with dummies at both ends, and the
   start-up devices apart at the left (`doc/notes/bias_layout.rst`).
 - wake: the logic in a PMOS and an NMOS row, with the res_high_po strips and
-  MIM capacitors of its three RC delays beside them
+  MIM capacitors of its three RC delays and the supply detector's divider
+  resistor beside them
   (`doc/notes/wake_layout.rst`).
 - disc: the input pair as a common-centroid array (ABBA) with dummies at both
   ends, the loads interdigitated between dummy strips, and each stage's base
@@ -330,8 +345,8 @@ The table gives the size of each block as signoff extracted it.
 | tia | 653 um2 | 132 fF |
 | follower | 490 um2 | 64 fF |
 | bias | 3730 um2 | 422 fF |
-| wake | 2579 um2 | 268 fF |
-| disc | 1991 um2 | 355 fF |
+| wake | 3668 um2 | 377 fF |
+| disc | 1991 um2 | 358 fF |
 | inject | 1554 um2 | 96 fF |
 
 ![TIA layout](doc/plots/tia_layout.png)
@@ -340,6 +355,44 @@ The table gives the size of each block as signoff extracted it.
 ![Wake block layout](doc/plots/wake_layout.png)
 ![Discriminator layout](doc/plots/disc_layout.png)
 ![Inject block layout](doc/plots/inject_layout.png)
+
+### The channel drawn whole
+
+`layout/channel.tcl` reads the six built blocks and joins them with plain
+paint and vias (`doc/notes/channel_layout.rst`). The injector sits in the
+lower left corner with the TIA above it, so that IN is one short line from
+CINJ's top plate to the TIA's input and out to the left edge. The follower
+and the discriminator stand beside the TIA at the heights of TOUT and FOUT,
+the wake block lies under them with its control lines in a band above it, and
+the bias block lies on top. The bias lines run between VSS tracks, and the
+supplies are fourth-metal trunks at both side edges joined by fifth-metal
+straps. Magic writes the GDS and a LEF with pins and obstructions
+(`build/layout/channel.lef`), and `signoff/channel_drawn.toml` checks DRC,
+LVS, the LEF and one row, a correct hit on 8 fC at every corner and mode with
+the whole channel extracted, coupling between nets included. It ended in
+SIGNOFF PASS.
+
+The cell is 223.24 um wide and 120.52 um high (26,905 um2). The table gives
+its ports, measured from its lower left corner.
+
+| Port | Edge | Position | Metal |
+|---|---|---|---|
+| VDD | top and bottom | trunks at x 2.30 to 3.80 and 219.44 to 220.94 um | metal4 |
+| VSS | top and bottom | trunks at x 0 to 1.50 and 221.74 to 223.24 um | metal4 |
+| IN | left | y 37.51 um | metal3 |
+| VCAL | left | y 3.91 um | metal3 |
+| CAL | bottom | x 49.96 um | metal4 |
+| EN | bottom | x 54.59 um | metal4 |
+| SPEED | bottom | x 61.49 um | metal4 |
+| VTH | top | x 118.61 um | metal4 |
+| HIT | right | y 52.24 um | metal3 |
+
+The whole extraction holds 1850 fF of wiring. No capacitor joins IN to HIT,
+ARM, SLEEP, FAST, EN, SPEED or CAL. IN couples to the injection node by
+1.89 fF, 0.47 fF of it from the channel's wires, and to TOUT by 1.94 fF,
+nearly all inside the TIA.
+
+![Channel layout](doc/plots/channel_layout.png)
 
 ## 9. Layout of the project
 
