@@ -120,7 +120,7 @@ calibration: netlists layout
 # Each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 CROSSINGS := ff_hot_low,ff_cold,ss_passive_low,ff_passive_high
 crossings: netlists layout
-	signoff sim signoff/crossings/crossings.toml hit loop headroom power startup mode \
+	signoff sim signoff/crossings/crossings.toml hit walk loop headroom power startup mode \
 	    --corner $(CROSSINGS) --out build/crossings
 
 # The model's jitter and walk from 2 to 40 fC at every corner and mode, beside the hit and jitter

@@ -217,20 +217,20 @@ the table below.
      - Slow
      - Standby, EN low
    * - tt, 1.80 V, 27 C
-     - 3.82 mW
-     - 1.47 mW
+     - 3.80 mW
+     - 1.34 mW
      - 0.0024 uA
    * - ss_cold, 1.71 V, -20 C
-     - 2.55 mW
-     - 1.00 mW
-     - 0.00037 uA
+     - 2.54 mW
+     - 0.91 mW
+     - 0.00039 uA
    * - ss_hot, 1.71 V, 85 C
-     - 3.48 mW
-     - 1.35 mW
+     - 3.46 mW
+     - 1.24 mW
      - 0.0054 uA
    * - ff_hot, 1.89 V, 85 C
-     - 5.77 mW
-     - 2.22 mW
+     - 5.75 mW
+     - 2.01 mW
      - 0.46 uA
 
 7. Timing curves

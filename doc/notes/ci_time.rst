@@ -147,3 +147,67 @@ The unit tests and all six blocks' configurations had ended before the
 channel's rows did. Every row figure was the same as in the whole run before
 the changes to the grids and steps. About half a minute of the 30-minute aim
 is left, so the next bench must come with a cut of its own.
+
+CI with the supply detector and the channel drawn whole
+=======================================================
+
+Failure
+-------
+
+With the wake block's supply detector, a second supply ramp of 10 us in the
+startup bench, and the channel drawn whole with its own configuration,
+``make test`` took about 31 minutes on 8 cores: the channel's rows 25.3 min
+with the unit tests and the seven other configurations beside them, and its
+planted faults 5.3 min. The startup bench had doubled, to 24 run-minutes,
+and the planted start-up fault reruns it at every corner and mode.
+
+Cause
+-----
+
+- The 10 us ramp repeated the 100 us ramp's three EN dips, each with an
+  11 fC pulse under an 18 ps breakpoint grid. The grids, not the ramp's
+  10 ns steps, are the larger part of the bench.
+- The ARM bench found ARM's first rise on 100 ps steps over 400 ns, where
+  ARM rises by 182 ns at the slowest corner.
+- The wake bench still simulated a woken train of 20 slots under grids for
+  a wake time of 4 to 7 slots, then a quiet run.
+
+Fix
+---
+
+- The wake bench finds the first slot whose lone pulse is answered
+  correctly by runs that hold one pulse each, starting from a guess of
+  150 ns and stepping away from it by 1, 2, 4 and so on slots before it
+  halves the span left, then runs one train of ten slots from that slot.
+  It took 2 to 5 runs of one pulse a corner and mode, and gave the same
+  wake times (100 to 175 ns) as the 20-slot train.
+- The offset search spans 60 mV, six times the limit's sigma, in
+  8 halvings to a bracket of 234 uV. Its rounding, 0.07 mV rms, adds under
+  0.001 mV to a sigma of 3.5 mV in quadrature. A sample outside the window
+  leaves the search unclosed, and its run fails.
+- The 10 us ramp stops after its first pulse; the EN dips are the slow
+  ramp's.
+- The ARM bench's first transient stops at 260 ns.
+- The powerdown bench keeps its 10 ns grids after every EN fall, and the
+  model bench its 10 ps steps over every edge, because the rows of both
+  are judged there.
+
+The table gives the run-minutes of the largest benches in the run of
+``make test`` before the last three cuts (the sum of the wall times of each
+bench's run folders, with the other configurations running beside them).
+
+=========  =====  ===========
+Bench      Runs   Run-minutes
+=========  =====  ===========
+offset     240    35.7
+startup    8      24.2
+powerdown  8      21.6
+walk       8      21.2
+arm        8      15.9
+model      8      12.9
+hit        8      12.6
+wake       8      12.2
+mode       8      12.1
+testpulse  8      9.1
+others     88     15.0
+=========  =====  ===========

@@ -261,34 +261,43 @@ CAL stays low and VCAL may rest at 0 V.
 
 Supply power is specified at tt. The power and standby benches were also run
 at every corner (`make power-corners`, every block extracted), with the
-results below. The discriminator runs 920 uA in fast mode and 480 uA in slow
-mode.
+results below. The target ends in a make error because the power rows, which
+hold at tt, are judged at every corner that it runs. The discriminator runs
+920 uA in fast mode and 400 uA in slow mode.
 
 | Corner | Fast | Slow | Standby |
 |---|---|---|---|
-| tt, 1.80 V, 27 C | 3.82 mW | 1.47 mW | 0.0024 uA |
-| ss_cold, 1.71 V, -20 C | 2.55 mW | 1.00 mW | 0.00037 uA |
-| ss_hot, 1.71 V, 85 C | 3.48 mW | 1.35 mW | 0.0054 uA |
-| ff_hot, 1.89 V, 85 C | 5.77 mW | 2.22 mW | 0.46 uA |
+| tt, 1.80 V, 27 C | 3.80 mW | 1.34 mW | 0.0024 uA |
+| ss_cold, 1.71 V, -20 C | 2.54 mW | 0.91 mW | 0.00039 uA |
+| ss_hot, 1.71 V, 85 C | 3.46 mW | 1.24 mW | 0.0054 uA |
+| ff_hot, 1.89 V, 85 C | 5.75 mW | 2.01 mW | 0.46 uA |
 
 ## 6. Offset and crossings
 
-The offset row holds 30 seeded samples a corner, each a trip-point search of
-13 operating points (`doc/notes/offset_search.rst`). Its worst corner and
-mode, ff_hot in fast mode, was run again on 300 seeded samples (`make offset-300
-OFFSET_CORNER=... OFFSET_SPEED=...`, every block extracted, with the search
-of 14 points that the bench had then), which gave a sigma of 3.67 mV (300
-samples) against the 5 mV limit and a mean of
-+9.94 mV. The offsets of those samples lie from -0.1 to 19.2 mV. That run
-was made before the swing clamp and the inject block were added and was not
-made again. The new devices change the seeded draws of the 30-sample row,
-whose ff_hot sigma in fast mode went from 3.42 to 4.51 mV.
+The offset rows hold 30 seeded samples a corner, each a trip-point search
+of 11 operating points over a 60 mV window (`doc/notes/offset_search.rst`,
+`doc/notes/ci_time.rst`). The sigma is 3.22 to 3.55 mV and the mean +2.4 to
++9.5 mV over the corners and modes. The discriminator's NAND trip sits below
+its third stage's balance, so a channel fires that much below VTH and the
+mean row stands in `signoff/pending`. The stretch row noise_crossings gives
+Rice's rate of FOUT noise crossings at 3 mV over the baseline, the threshold
+of a channel at the limits of the mean and sigma rows (20 mV less 2 mV less
+three times 5 mV): 719 Hz at worst (ff_hot, fast). At each corner's own mean
+and sigma the 3-sigma channel's threshold is lower, and the datasheet gives
+its rate (section 4). The 300-sample run at ff_hot in fast mode
+(`make offset-300`) was made before the swing clamp, the inject block and the
+slow-mode change to the discriminator, gave a sigma of 3.67 mV and a mean of
++9.94 mV, and was not made again.
 
 Each block's shortest bench was run at the crossings of the ranges
-(`make crossings`) on the drawn core before the discriminator followed SPEED.
-No block stopped working there, and the TIA loop kept 45.3 degrees at ss
-transistors with low passives in slow mode at -20 C. Those runs were not made
-again for this design. `doc/crossings.rst` gives their figures.
+(`make crossings`, every block extracted) on the design of section 1. No
+block stopped working there, both delay rows hold (346 and 489 ps at
+ss_passive_low), and the TIA loop kept 45.6 degrees at ss transistors with
+low passives in slow mode at -20 C. Two new failures stand in
+`signoff/pending`: HIT rises once during the 10 us supply ramp at ff with
+high passives in fast mode, at 1.117 V, and a 400 fC pulse gives two HIT
+edges at ss with low passives in slow mode. `doc/crossings.rst` gives the
+figures.
 
 ## 7. Curves
 
@@ -391,6 +400,23 @@ The whole extraction holds 1850 fF of wiring. No capacitor joins IN to HIT,
 ARM, SLEEP, FAST, EN, SPEED or CAL. IN couples to the injection node by
 1.89 fF, 0.47 fF of it from the channel's wires, and to TOUT by 1.94 fF,
 nearly all inside the TIA.
+
+The jitter and walk benches were run once on the whole extraction at every
+corner and mode (`make drawn-record`, same design as the results of
+section 1). The table gives them beside the same benches with the blocks
+extracted one by one (the whole run of section 1). All eleven charges of the
+walk train and all six large charges were hit once in every run.
+
+| Corner, mode | Jitter at 11 fC, whole / blocks | Walk 8 to 40 fC, whole / blocks | Residual walk, whole / blocks | Resolution ratio, whole / blocks |
+|---|---|---|---|---|
+| tt, fast | 4.82 / 4.89 ps | 314 / 318 ps | 0.25 / 0.13 ps | 1.29 / 1.28 |
+| tt, slow | 5.92 / 6.04 ps | 446 / 448 ps | 4.12 / 3.79 ps | 1.21 / 1.21 |
+| ss_cold, fast | 4.22 / 4.28 ps | 353 / 357 ps | 0.47 / 0.49 ps | 1.30 / 1.30 |
+| ss_cold, slow | 5.73 / 5.85 ps | 504 / 506 ps | 6.51 / 6.20 ps | 1.21 / 1.22 |
+| ss_hot, fast | 4.91 / 4.98 ps | 337 / 341 ps | 0.08 / 0.16 ps | 1.28 / 1.28 |
+| ss_hot, slow | 6.43 / 6.55 ps | 504 / 506 ps | 4.60 / 4.34 ps | 1.23 / 1.23 |
+| ff_hot, fast | 6.03 / 6.17 ps | 273 / 275 ps | 0.18 / 0.04 ps | 1.26 / 1.25 |
+| ff_hot, slow | 6.60 / 6.77 ps | 390 / 391 ps | 1.10 / 0.86 ps | 1.21 / 1.21 |
 
 ![Channel layout](doc/plots/channel_layout.png)
 
