@@ -186,7 +186,7 @@ def wake_plot(run, out):
             if start < 400e-9:
                 axes.plot([start * 1e9] * 2, [1.3 * offset - 0.15, 1.3 * offset - 0.02], color="gray", linewidth=0.8)
     axes.axvline(20, color="black", linestyle=":", label="EN rises")
-    axes.set_xlabel("time (ns); sensor pulses every 25 ns from the wake time, marked below each trace")
+    axes.set_xlabel("time (ns); sensor pulses from the wake time marked below")
     axes.set_ylabel("HIT (normalised)")
     axes.set_yticks([])
     axes.legend(fontsize=7, loc="upper right")
