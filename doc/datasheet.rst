@@ -298,14 +298,14 @@ widths and arrivals fitted the same way (section 10).
 Corner     Mode  Raw walk  Residual    Model      Arrival      TOT          dw/dT    Corrected     Ratio
                                        residual   jitter       jitter                resolution
 =========  ====  ========  ==========  =========  ===========  ===========  =======  ============  ======
-tt         slow  491 ps    4.43 ps     2.13 ps    5.88 ps      7.07 ps      -0.560   7.09 ps       1.21
-tt         fast  327 ps    0.25 ps     0.71 ps    4.78 ps      8.36 ps      -0.462   6.15 ps       1.28
-ss_cold    slow  566 ps    5.48 ps     3.06 ps    5.70 ps      6.85 ps      -0.559   6.86 ps       1.20
-ss_cold    fast  373 ps    0.47 ps     0.30 ps    4.20 ps      7.25 ps      -0.477   5.44 ps       1.30
-ss_hot     slow  561 ps    4.77 ps     2.75 ps    6.39 ps      7.99 ps      -0.563   7.82 ps       1.22
-ss_hot     fast  351 ps    0.15 ps     0.35 ps    4.87 ps      8.65 ps      -0.445   6.21 ps       1.28
-ff_hot     slow  434 ps    0.90 ps     1.41 ps    6.58 ps      8.41 ps      -0.532   7.95 ps       1.21
-ff_hot     fast  278 ps    0.15 ps     0.34 ps    6.01 ps      10.89 ps     -0.424   7.58 ps       1.26
+tt         slow  482 ps    3.79 ps     2.23 ps    6.04 ps      7.26 ps      -0.571   7.33 ps       1.21
+tt         fast  330 ps    0.13 ps     0.55 ps    4.90 ps      8.53 ps      -0.458   6.26 ps       1.28
+ss_cold    slow  566 ps    6.20 ps     2.84 ps    5.85 ps      7.04 ps      -0.575   7.12 ps       1.22
+ss_cold    fast  378 ps    0.49 ps     0.32 ps    4.29 ps      7.47 ps      -0.473   5.56 ps       1.30
+ss_hot     slow  549 ps    4.34 ps     2.73 ps    6.56 ps      8.24 ps      -0.572   8.07 ps       1.23
+ss_hot     fast  354 ps    0.16 ps     0.32 ps    4.98 ps      8.94 ps      -0.442   6.36 ps       1.28
+ff_hot     slow  409 ps    0.86 ps     1.29 ps    6.78 ps      8.73 ps      -0.534   8.23 ps       1.21
+ff_hot     fast  278 ps    0.04 ps     0.36 ps    6.18 ps      11.11 ps     -0.417   7.72 ps       1.25
 =========  ====  ========  ==========  =========  ===========  ===========  =======  ============  ======
 
 The corrected resolution stays within 1.5 times the arrival jitter at every
@@ -347,20 +347,20 @@ the capacitance that extraction adds between IN and the injection node (its
 fringe, 1.42 fF). It is held to a kit MIM of CINJ's drawn size stepped by the
 same VCAL at the same corner, since the MIM spreads by about 18 % over the
 cap corners (row tp_charge, 10 % at most). The fringe puts the charge 4.9 to
-6.7 % above the reference. The table gives the same whole run as section 8.
+6.8 % above the reference. The table gives the same whole run as section 8.
 
 =========  ====  ===========  ==========  =======  ===============  ============  ===========  ============
 Corner     Mode  Injected     Reference   Error    Arrival, test    Arrival,      TOT, test    TOT, sensor
                                                    pulse            sensor        pulse
 =========  ====  ===========  ==========  =======  ===============  ============  ===========  ============
-tt         slow  11.56 fC     10.93 fC    5.75 %   872 ps           1221 ps       1.524 ns     1.593 ns
-tt         fast  11.56 fC     10.93 fC    5.75 %   534 ps           802 ps        1.388 ns     1.692 ns
-ss_cold    slow  13.48 fC     12.85 fC    4.91 %   1096 ps          1418 ps       1.910 ns     1.852 ns
-ss_cold    fast  13.48 fC     12.85 fC    4.91 %   668 ps           906 ps        1.694 ns     1.900 ns
-ss_hot     slow  13.48 fC     12.85 fC    4.88 %   1054 ps          1390 ps       1.928 ns     1.883 ns
-ss_hot     fast  13.48 fC     12.85 fC    4.88 %   657 ps           892 ps        1.804 ns     1.999 ns
-ff_hot     slow  9.84 fC      9.22 fC     6.74 %   727 ps           1072 ps       1.266 ns     1.448 ns
-ff_hot     fast  9.84 fC      9.22 fC     6.74 %   457 ps           719 ps        1.287 ns     1.671 ns
+tt         slow  11.56 fC     10.93 fC    5.76 %   855 ps           1224 ps       1.541 ns     1.623 ns
+tt         fast  11.56 fC     10.93 fC    5.76 %   506 ps           799 ps        1.404 ns     1.696 ns
+ss_cold    slow  13.48 fC     12.85 fC    4.90 %   1069 ps          1428 ps       1.923 ns     1.878 ns
+ss_cold    fast  13.48 fC     12.85 fC    4.91 %   626 ps           903 ps        1.709 ns     1.903 ns
+ss_hot     slow  13.48 fC     12.85 fC    4.88 %   1027 ps          1390 ps       1.948 ns     1.917 ns
+ss_hot     fast  13.48 fC     12.85 fC    4.88 %   621 ps           889 ps        1.820 ns     2.003 ns
+ff_hot     slow  9.84 fC      9.22 fC     6.75 %   708 ps           1061 ps       1.300 ns     1.504 ns
+ff_hot     fast  9.84 fC      9.22 fC     6.75 %   436 ps           715 ps        1.315 ns     1.689 ns
 =========  ====  ===========  ==========  =======  ===============  ============  ===========  ============
 
 Every test pulse and every sensor pulse gives one correct hit, and no CAL
@@ -373,20 +373,21 @@ from the sensor's at the same charge, and the walk correction is fitted on
 sensor pulses alone. For the record, the table below gives the test pulse's
 arrival less the sensor's w(T) at the test pulse's width, with w fitted on
 the walk bench of the same corner and mode: at 11 fC from the whole run, and
-at 20 fC from ``make testpulse-20`` on the same tree. A correction fitted on
+at 20 fC from ``make testpulse-20``, which was run before the discriminator's
+slow-mode currents were lowered and not run again. A correction fitted on
 test pulses would be off by this much on sensor hits.
 
 =========  ====  ========  ========
 Corner     Mode  11 fC     20 fC
 =========  ====  ========  ========
-tt         slow  -387 ps   -321 ps
-tt         fast  -417 ps   -361 ps
-ss_cold    slow  -288 ps   -193 ps
-ss_cold    fast  -341 ps   -276 ps
-ss_hot     slow  -310 ps   -237 ps
-ss_hot     fast  -326 ps   -261 ps
-ff_hot     slow  -444 ps   -405 ps
-ff_hot     fast  -436 ps   -381 ps
+tt         slow  -415 ps   -321 ps
+tt         fast  -435 ps   -361 ps
+ss_cold    slow  -330 ps   -193 ps
+ss_cold    fast  -373 ps   -276 ps
+ss_hot     slow  -344 ps   -237 ps
+ss_hot     fast  -353 ps   -261 ps
+ff_hot     slow  -463 ps   -405 ps
+ff_hot     fast  -446 ps   -381 ps
 =========  ====  ========  ========
 
 Mismatch moves each channel's arrival, and the test pulse calibrates a time
@@ -439,11 +440,11 @@ The tables in doc/model_sweep.rst, generated by ``make model-sweep`` on this
 design, give the fitted parameters at every corner and mode with the model's
 jitter and walk from 2 to 40 fC beside the transistor points at 8, 11 and
 40 fC, and the model's residual walk and width at 11 fC beside the walk
-bench's. In the whole run of section 4 the model's residual walk is 0.30 to
-3.06 ps against the transistors' 0.15 to 5.48 ps, and its width at 11 fC is
-within 55 ps of theirs (section 8). In the same run the FOUT
-peak at 11 fC of the model is within 0.01 to 1.1% of the transistors in fast
-mode and 2.0 to 4.5% in slow mode, where the transistors' FOUT peak grows
+bench's. In the whole run of section 4 the model's residual walk is 0.32 to
+2.84 ps against the transistors' 0.04 to 6.20 ps, and its width at 11 fC is
+within 34 ps of theirs (section 8). In the same run the FOUT
+peak at 11 fC of the model is within 0.30 to 1.1% of the transistors in fast
+mode and 1.6 to 3.8% in slow mode, where the transistors' FOUT peak grows
 during the pulse by more than any linear model of the AC response gives
 (doc/notes/model_fit.rst).
 
@@ -556,19 +557,22 @@ or CAL, and IN couples to the injection node by 1.89 fF.
 12. Special cases
 =================
 
-Crossings. Each block's shortest bench was run at the crossings of the ranges
-(ff at 1.71 V and 85 C, ff at 1.89 V and -20 C, ss with low passives, ff with
-high passives; ``make crossings``, recorded in doc/crossings.rst) on the
-drawn core before the discriminator followed SPEED. No block stopped working
-there, and the TIA loop kept 45.3 degrees at ss transistors with low passives
-in slow mode at -20 C. These runs were not made again for this design.
+Crossings. Each block's shortest bench and the walk bench were run at the
+crossings of the ranges (ff at 1.71 V and 85 C, ff at 1.89 V and -20 C, ss
+with low passives, ff with high passives; ``make crossings``, every block
+extracted, recorded in doc/crossings.rst) on this design. No block stopped
+working there, both delay rows hold, and the TIA loop kept 45.6 degrees at
+ss transistors with low passives in slow mode at -20 C. Two figures fail
+there and stand in signoff/pending: HIT rises once during the 10 us supply
+ramp at ff with high passives in fast mode (at 1.117 V), and a 400 fC pulse
+gives two HIT edges at ss with low passives in slow mode.
 
-Offset on 300 samples. The offset row's worst corner and mode, ff_hot in fast mode, was
-run on 300 seeded samples (``make offset-300``) gave a sigma of
-3.67 mV (300 samples) against the 5 mV limit, with a mean of +9.94 mV, before
-the swing clamp and the inject block were added. That run was not made again.
-The new devices change the seeded draws of the 30-sample row, whose sigma
-there went from 3.42 to 4.51 mV.
+Offset on 300 samples. The offset row's worst corner and mode, ff_hot in
+fast mode, was run on 300 seeded samples (``make offset-300``) before the
+swing clamp, the inject block and the slow-mode change to the
+discriminator. It gave a sigma of 3.67 mV and a mean of +9.94 mV, and was
+not made again. The 30-sample rows of section 4 give a sigma of 3.22 to
+3.57 mV over the corners and modes.
 
 Planted faults. Each configuration carries faults that signoff plants in a
 copy and must see fail. The start-up device of the bias block left out of its

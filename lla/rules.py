@@ -117,19 +117,6 @@ def settled_arrival(arrivals, tolerance):
     return float(np.median(arrivals))
 
 
-def wake_time(results, starts, enable, last=10):
-    """Time from enable to the first slot from which every later slot is correct.
-
-    None unless the train has at least `last` slots and the last `last` of them are correct.
-    """
-    if len(results) < last or not all(results[-last:]):
-        return None
-    first = len(results)
-    while first > 0 and results[first - 1]:
-        first -= 1
-    return starts[first] - enable
-
-
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------

@@ -66,45 +66,36 @@ def train(first_good, slots=60, arrival=1.2e-9, extra=(), late=()):
     return time, logic_wave(time, highs + list(extra)), starts
 
 
-def test_wake_time_of_a_known_train():
+def test_slot_results_of_a_known_train():
     time, hit, starts = train(first_good=4)
     settled = [1.2e-9 + 25e-12] * len(starts)
     results = rules.slot_results(time, hit, starts, LEVEL, ENABLE, settled, 30e-12)
     assert results[:4] == [False] * 4 and all(results[4:])
-    assert rules.wake_time(results, starts, ENABLE) == pytest.approx(5 * PERIOD)
 
 
 def test_a_late_arrival_keeps_a_slot_incorrect():
     time, hit, starts = train(first_good=4, late={6})
     settled = [1.2e-9 + 25e-12] * len(starts)
     results = rules.slot_results(time, hit, starts, LEVEL, ENABLE, settled, 30e-12)
-    assert not results[6] and all(results[7:])
-    assert rules.wake_time(results, starts, ENABLE) == pytest.approx(8 * PERIOD)
+    assert not results[6] and all(results[7:]) and all(results[4:6])
 
 
-def test_an_all_false_train_gives_no_wake_time():
-    starts = [ENABLE + (index + 1) * PERIOD for index in range(60)]
-    assert rules.wake_time([False] * 60, starts, ENABLE) is None
-    assert rules.wake_time([True] * 50 + [False] + [True] * 9, starts, ENABLE) is None
-    assert rules.wake_time([True] * 9, starts[:9], ENABLE) is None
-
-
-def test_a_false_hit_at_arm_release_is_forgiven_by_the_train_but_not_by_the_quiet_run():
-    # HIT pulses falsely from 112 to 116 ns as ARM opens. The train's slot rule looks at HIT
+def test_a_false_hit_at_arm_release_is_forgiven_in_a_train_but_not_before_a_lone_pulse():
+    # HIT pulses falsely from 112 to 116 ns as ARM opens. In a train the slot rule looks at HIT
     # only from 20 ns after the previous pulse, so it passes the slot at 125 ns.
     false_hit = (ENABLE + 92e-9, ENABLE + 96e-9)
-    time, hit, starts = train(first_good=4, extra=[false_hit])
+    time, hit, starts = train(first_good=3, extra=[false_hit])
     settled = [1.2e-9 + 25e-12] * len(starts)
     results = rules.slot_results(time, hit, starts, LEVEL, ENABLE, settled, 30e-12)
-    assert rules.wake_time(results, starts, ENABLE) == pytest.approx(5 * PERIOD)
+    assert results[4]
 
-    # The quiet run, with its first pulse at that wake time, sees the false hit.
+    # A run whose first pulse comes at that slot judges HIT from EN on, and sees the false hit.
     quiet_time = np.arange(0, 300e-9, 10e-12)
     pulse = starts[4]
     quiet = logic_wave(quiet_time, [false_hit, (pulse + 1.2e-9, pulse + 2.7e-9)])
-    assert not rules.hit_correct(quiet_time, quiet, pulse, LEVEL, quiet_from=ENABLE)[0]
+    assert rules.slot_results(quiet_time, quiet, [pulse], LEVEL, ENABLE, settled[:1], 30e-12) == [False]
     clean = logic_wave(quiet_time, [(pulse + 1.2e-9, pulse + 2.7e-9)])
-    assert rules.hit_correct(quiet_time, clean, pulse, LEVEL, quiet_from=ENABLE)[0]
+    assert rules.slot_results(quiet_time, clean, [pulse], LEVEL, ENABLE, settled[:1], 30e-12) == [True]
 
 
 def test_settled_arrivals_need_one_edge_a_pulse():

@@ -211,3 +211,13 @@ mode       8      12.1
 testpulse  8      9.1
 others     88     15.0
 =========  =====  ===========
+
+Check
+-----
+
+``.ci/run`` on a clean clone with 8 cores and an empty HOME, at commit
+b56006b with all four cuts, then passed in 27 min 9 s. The channel's rows
+took 22.7 min with the unit tests and the seven other configurations
+running beside them, and its planted faults 3.7 min. The channel ended in
+SIGNOFF OPEN on the pending row offset_mean alone, and every other
+configuration, channel_drawn among them, in SIGNOFF PASS.

@@ -37,16 +37,15 @@ below is judged with all six blocks extracted.
 ## 1. Results
 
 The table below gives each row of `signoff/channel.toml` as the whole
-`signoff run signoff/channel.toml` of `make test` at commit cb1d293
-(2026-12-22) printed it, at tt, ss_cold, ss_hot and ff_hot in both modes. The
-clean-clone CI run of section 2, after three cuts to the startup, arm and
-offset benches, ended the same way. In that run all six blocks (wake, bias,
-tia, follower, disc, inject) are extracted from their layouts (capacitance
-only) and joined by the upper level's netlist. The channel drawn whole, with
-the wires between blocks, is judged in a configuration of its own
-(section 8). The two model rows compare the channel model, fitted to block
-simulations of the same run, with that channel. The datasheet,
-`doc/datasheet.rst`, gives every row with its typical figure as well.
+`signoff run signoff/channel.toml` of the last clean-clone CI run (section 2,
+commit b56006b, 2026-12-22) printed it, at tt, ss_cold, ss_hot and ff_hot in
+both modes. In that run all six blocks (wake, bias, tia, follower, disc,
+inject) are extracted from their layouts (capacitance only) and joined by the
+upper level's netlist. The channel drawn whole, with the wires between
+blocks, is judged in a configuration of its own (section 8). The two model
+rows compare the channel model, fitted to block simulations of the same run,
+with that channel. The datasheet, `doc/datasheet.rst`, gives every row with
+its typical figure as well.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -58,7 +57,7 @@ simulations of the same run, with that channel. The datasheet,
 | Slow-mode supply power | 1.5 mW | 1.34 mW | tt, slow | met |
 | Standby supply current, EN low | 2 uA | 0.462 uA | ff_hot, fast | met |
 | Enable to first correct hit on 11 fC | 1000 ns | 175 ns | ss_cold, slow | met |
-| Discriminator offset sigma, untrimmed | 5 mV | 3.55 mV | ss_cold, slow | met |
+| Discriminator offset sigma, untrimmed | 5 mV | 3.57 mV | ss_cold, slow | met |
 | TIA loop phase margin | 45 deg | 50.6 deg | ss_cold, slow, -20 | met |
 | Supply current after a slow supply ramp over that after an enable | 0.95 to 1.05 | 1 | tt, slow | met |
 | Model against transistors, follower peak at 11 fC | 10 % | 3.81 % | ss_hot, slow | met |
@@ -66,8 +65,8 @@ simulations of the same run, with that channel. The datasheet,
 | Follower peak linearity up to 30 fC (stretch) | 5 % | 3.02 % | ss_hot, slow | met |
 | No false HIT when SPEED toggles with EN high and VTH follows by its deadline (own) | 0 | 0 | tt, slow | met |
 | A correct hit after each SPEED change with EN high (own) | 0 | 0 | tt, slow | met |
-| Share of the bias block in the FOUT noise power (own, stretch) | 10 % | 34.3 % | ff_hot, fast | missed |
-| Mean discriminator offset over the mismatch samples (own) | -2 to 2 mV | 9.49 mV | ff_hot, fast | missed, pending |
+| Share of the bias block in the FOUT noise power (own, stretch) | 10 % | 34.3 % | ff_hot, fast | missed, pending |
+| Mean discriminator offset over the mismatch samples (own) | -2 to 2 mV | 9.48 mV | ff_hot, fast | missed, pending |
 | Slow-mode supply power, with margin under the limit (own) | 1.35 mW | 1.34 mW | tt, slow | met |
 | Noise crossings of the 3-sigma channel's threshold, Rice's formula on the FOUT density (own, stretch) | 1000 Hz | 719 Hz | ff_hot, fast | met |
 | TIA transimpedance fitted by the channel model, within a quarter of Rf (own) | 3.75 to 6.25 kOhm | 4.15 kOhm | ff_hot, slow | met |
@@ -180,15 +179,15 @@ what CI runs):
 
     make test
 
-The last run of `.ci/run` on a clean clone with 8 cores and an empty HOME took
-29 min 22 s and passed: 150 unit tests, the channel in SIGNOFF OPEN on
-startup_quiet alone with both planted faults caught, and bias, disc,
-follower, inject, tia and wake in SIGNOFF PASS. `make test` runs the unit
-tests and the blocks' configurations beside the channel's, whose rows take
-23.9 min and its planted faults 4.8 min, and prints their logs after it.
-About half a minute of the 30-minute aim is left. The largest benches are the
-offset search (240 runs), the wake, startup, walk and powerdown benches, and
-the planted start-up fault, which reruns the startup bench at every corner
+The last run of `.ci/run` on a clean clone with 8 cores and an empty HOME,
+at commit b56006b, took 27 min 9 s and passed: 180 unit tests, the channel
+in SIGNOFF OPEN on offset_mean alone with both planted faults caught, and
+bias, channel_drawn, disc, follower, inject, tia and wake in SIGNOFF PASS.
+`make test` runs the unit tests and the other configurations beside the
+channel's, whose rows took 22.7 min and its planted faults 3.7 min, and
+prints their logs after it. The largest benches are the offset search
+(240 runs), the startup, powerdown, walk and ARM benches, and the planted
+start-up fault, which reruns the startup bench at every corner
 (`doc/notes/ci_time.rst`).
 
 The longer runs below lie outside CI, and their results are recorded in this
@@ -276,7 +275,7 @@ hold at tt, are judged at every corner that it runs. The discriminator runs
 
 The offset rows hold 30 seeded samples a corner, each a trip-point search
 of 11 operating points over a 60 mV window (`doc/notes/offset_search.rst`,
-`doc/notes/ci_time.rst`). The sigma is 3.22 to 3.55 mV and the mean +2.4 to
+`doc/notes/ci_time.rst`). The sigma is 3.22 to 3.57 mV and the mean +2.4 to
 +9.5 mV over the corners and modes. The discriminator's NAND trip sits below
 its third stage's balance, so a channel fires that much below VTH and the
 mean row stands in `signoff/pending`. The stretch row noise_crossings gives
