@@ -410,7 +410,7 @@ again. The failing cases below were measured on that tree.
      - The wake bench finds the first correct slot from runs that hold one
        pulse each, stepping from a guess, then runs one train of ten slots
        from it, so no slot before the wake time is simulated with a grid.
-       The offset search spans 60 mV in 9 halvings. The wake train had
+       The offset search spans 60 mV in 8 halvings. The wake train had
        been cut and the grids and the model bench shortened before
        (row 20). The powerdown bench keeps its grids, which the review
        found sound.

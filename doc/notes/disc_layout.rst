@@ -48,13 +48,15 @@ First-stage loads     R1A, R2B, R2A, R1B                 res_high_po, 1 by 5.25 
 Second-stage loads    R3A, R4B, R4A, R3B                 res_high_po, 0.35 by 4.35 um  VSS
 Second-stage tails    MT2, MT2F, with MS2F at the left   pfet 4/1 um                   none
 Third-stage tails     MT3, MT3F, with MS3F at the left   pfet 4/1 um                   none
-Input-stage tails     MT with MSF, and MTF above         pfet 4/1 um                   none
+Input-stage tails     MT and part of MTF with MSF, the   pfet 4/1 um                   none
+                      rest of MTF above
 ====================  =================================  ============================  ==========
 
 The 1 um load strips are painted as the generator draws its strips, since it
 has no cell of that width. Each load's two halves share one centroid, and the
 heads that carry XN and XP (or YN and YP) have a VSS head between them. The
-base and fast-mode tails of a stage share one row, and each drain switch
+base and fast-mode tails of a stage share one row (the input stage's row
+holds its 9 base units and 3 of its 15 fast-mode units), and each drain switch
 stands at the left end of its row, where FAST_B comes up from the local
 inverter.
 
