@@ -199,11 +199,12 @@ file and in `doc/crossings.rst`.
 | `make offset-300` | offset on 300 seeded samples at the worst corner and mode of the 30-sample row |
 | `make testpulse-20` | test pulse beside a sensor pulse at 20 fC, every corner and mode, for the datasheet's record |
 | `make calibration` | the 11 fC arrival's spread over 30 mismatch samples, before and after the test-pulse offset is taken off (`signoff/calibration/`) |
-| `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make crossings` | each block's shortest bench and the walk bench at the crossings of the ranges |
+| `make drawn-record` | jitter and walk of the channel drawn whole, every corner and mode, recorded in section 8 |
 | `make model-sweep` | the channel model's jitter and walk from 2 to 40 fC at every corner and mode, beside the hit and jitter benches at 8, 11 and 40 fC, in `doc/model_sweep.rst` |
 | `make plots` | the datasheet curves at tt |
 | `make datasheet` | the electrical characteristics of `doc/datasheet.rst` from the last whole runs |
-| `make layout-plots` | pictures of the drawn blocks |
+| `make layout-plots` | pictures of the drawn blocks and of the channel drawn whole |
 
 ## 3. Tools
 
