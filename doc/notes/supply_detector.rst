@@ -94,7 +94,9 @@ wake_settle.settle_ns                       98.8 to 162.2 ns       wake_signoff_
 power.power_mw, tt, slow                    1.478 mW               layout_power
 ==========================================  =====================  =========================
 
-The supply current after the ramp at tt in fast mode grew by 2.8 uA against
+The 10 us ramp of these runs went on through the three EN dips; it now stops
+after its first pulse (doc/notes/ci_time.rst). The supply current after the
+ramp at tt in fast mode grew by 2.8 uA against
 the last whole run before the detector (2120.5 uA), and slow-mode power at tt
 by 5 uW (1.473 mW before). Early rises are counted where HIT crosses half the
 full supply. On every ramp HIT stayed under 30% of the supply from 0.45 V up
