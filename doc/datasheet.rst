@@ -592,7 +592,10 @@ The list below is signoff/pending, which CI prints.
   third stage's balance, so the mean offset is +2.4 to +9.5 mV over the
   corners and modes and a channel fires up to that much below VTH. A trip
   stage matched to the third stage's mirror centred it within 2 mV but cost
-  both delay rows and the 6 fC hit (doc/attempts/offset_mean_1.rst).
+  both delay rows and the 6 fC hit (doc/attempts/offset_mean_1.rst). A wider
+  mirror with an equal-width NAND centred it within 1 mV and met both delay
+  rows on the discriminator's schematic, but still lost the 6 fC hit at
+  ff_hot in slow mode (doc/attempts/offset_mean_2.rst).
 - Bias-line noise (stretch row bias_noise_share): the bias block carries
   22 to 32% of the FOUT noise power. VBP_TIA is filtered; the VBN and
   VCAS lines and the reference core are not.

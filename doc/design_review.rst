@@ -388,8 +388,12 @@ again. The failing cases below were measured on that tree.
      - medium
      - Not fixed yet. A trip stage matched to the third stage's mirror
        centred the mean within 2 mV at every corner and mode but took both
-       delay rows and the 6 fC hit with it (doc/attempts/offset_mean_1.rst),
-       so the early trip stays and the row stands in signoff/pending.
+       delay rows and the 6 fC hit with it (doc/attempts/offset_mean_1.rst).
+       A wider mirror and an equal-width NAND centred it within 1 mV and
+       met both delay rows on the discriminator's schematic, but the 6 fC
+       pulse, 1.5 mV over VTH at ff_hot in slow mode, was still lost
+       (doc/attempts/offset_mean_2.rst). The early trip stays and the row
+       stands in signoff/pending.
      - row offset_mean (30 samples, every corner, both modes, pending);
        stretch row noise_crossings (Rice's rate at the threshold of a
        channel at the offset rows' limits); the datasheet's table of the

@@ -140,7 +140,10 @@ one open row, the one in signoff/pending: the discriminator's trip sits below
 its third stage's balance, so the mean offset is +2.4 to +9.5 mV (row
 offset_mean). A trip stage matched to the third stage's mirror centred it
 within 2 mV but cost 70 to 120 ps of delay, both delay rows and the 6 fC hit,
-so it was not kept (`doc/attempts/offset_mean_1.rst`). HIT no longer rises
+so it was not kept (`doc/attempts/offset_mean_1.rst`). A wider mirror with an
+equal-width NAND centred it within 1 mV and met both delay rows on the
+discriminator's schematic, but still lost the 6 fC hit at ff_hot in slow
+mode, where that pulse clears VTH by 1.5 mV (`doc/attempts/offset_mean_2.rst`). HIT no longer rises
 during supply ramps of 100 us or 10 us with EN high (row startup_quiet): a
 supply detector in the wake block holds ARM low until the supply reaches
 1.13 to 1.56 V over the corners (`doc/notes/supply_detector.rst`). The
