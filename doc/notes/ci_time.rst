@@ -221,3 +221,9 @@ took 22.7 min with the unit tests and the seven other configurations
 running beside them, and its planted faults 3.7 min. The channel ended in
 SIGNOFF OPEN on the pending row offset_mean alone, and every other
 configuration, channel_drawn among them, in SIGNOFF PASS.
+
+A second clean-clone run at 82e92a4, whose change from b56006b is documents
+and unit tests alone, passed in 30 min 36 s, with the channel's rows taking
+25.3 min and its faults 4.3 min. Nothing else ran on the machine. The same
+benches therefore vary by about 10 % between runs here, and CI sits at its
+30-minute aim rather than under it, so the next bench needs a cut of its own.

@@ -188,7 +188,10 @@ in SIGNOFF OPEN on offset_mean alone with both planted faults caught, and
 bias, channel_drawn, disc, follower, inject, tia and wake in SIGNOFF PASS.
 `make test` runs the unit tests and the other configurations beside the
 channel's, whose rows took 22.7 min and its planted faults 3.7 min, and
-prints their logs after it. The largest benches are the offset search
+prints their logs after it. A second clean-clone run at 82e92a4, whose
+change from b56006b is documents and unit tests alone, passed in 30 min
+36 s, its channel rows taking 25.3 min, so the same benches vary by about
+10 % between runs on this machine and CI sits at its 30-minute aim. The largest benches are the offset search
 (240 runs), the startup, powerdown, walk and ARM benches, and the planted
 start-up fault, which reruns the startup bench at every corner
 (`doc/notes/ci_time.rst`).
